@@ -1,0 +1,46 @@
+# knit-rail build and checks
+
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PROGRAMS := march checker mismatch active energy
+VVP := $(PROGRAMS:%=build/cosim/%.vvp)
+HOST_SOURCES := benches/knit_host.sv rtl/knit_sequencer.sv
+
+.PHONY: all netlist cosim sim test pytest signoff write-margin clean
+
+all: cosim
+
+# Write the macro netlist from its generator
+netlist:
+	$(PYTHON) netlist/gen_rail.py netlist/knit_rail.spice
+
+# Compile one host program a bench
+cosim: $(VVP)
+
+build/cosim/%.vvp: $(HOST_SOURCES)
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ -DPROGRAM_$(shell echo $* | tr a-z A-Z) $(HOST_SOURCES)
+
+# Run the typical march
+sim: cosim
+	signoff sim signoff/knit_rail.toml march --corner tt
+
+# Run the project's own tests, then sign-off on every configuration
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+# Size the cell from its write margin over 30 seeds
+write-margin:
+	$(PYTHON) measure/write_margin.py
+
+clean:
+	rm -rf build spec

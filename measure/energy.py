@@ -1,0 +1,24 @@
+#!/usr/bin/env python3
+# Read energy figure
+
+from measure import figures, hostlog, waves
+
+READS = 4
+
+
+def measure(argv):
+    folder = figures.run_folder(argv)
+    vdd = figures.supply()
+    print(f"reading {folder}")
+    log = hostlog.load(folder)
+    data = waves.read_raw(folder / "energy.raw")
+    if len(log.reads) != READS or log.writes:
+        raise figures.FigureError(f"the log holds {len(log.reads)} reads and {len(log.writes)} writes, not {READS} reads alone")
+    start = figures.clock_edge(data, log.reads[0].time, vdd)
+    stop = figures.clock_edge(data, log.reads[-1].time, vdd) + 4 * figures.PERIOD
+    figures.report("read_energy_pj", figures.power(data, start, stop) * (stop - start) / READS, 1e12)
+    figures.report("bit_errors", hostlog.bit_errors(log.reads))
+
+
+if __name__ == "__main__":
+    figures.main(measure)

@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+# Slice figures for one mismatch sample
+
+from measure import figures, hostlog, waves
+
+CELL = "xdut.xcol0.xcell{row}"
+WRITE_EDGE = 2 * figures.PERIOD
+WRITE_WINDOW = 2 * figures.PERIOD
+IDLE_GROUP = "idle"
+
+
+def write_time(data, write, vdd):
+    """From the phase-3 clock edge until Q and QB of the written cell have both crossed VDD/2."""
+    edge = figures.clock_edge(data, write.time + WRITE_EDGE, vdd)
+    cell = CELL.format(row=write.row)
+    bit = write.data & 1
+    q = data.crossing(f"v({cell}.q)", vdd / 2, edge, edge + WRITE_WINDOW, rising=bool(bit))
+    qb = data.crossing(f"v({cell}.qb)", vdd / 2, edge, edge + WRITE_WINDOW, rising=not bit)
+    if q is None or qb is None:
+        print(f"note: the write of {bit} into row {write.row} did not flip the cell within {WRITE_WINDOW * 1e9:g} ns")
+        return WRITE_WINDOW
+    return max(q, qb) - edge
+
+
+def measure(argv):
+    folder = figures.run_folder(argv)
+    vdd = figures.supply()
+    print(f"reading {folder}")
+    log = hostlog.load(folder)
+    data = waves.read_raw(folder / "mismatch.raw")
+    reads = [read for read in log.reads if read.group != IDLE_GROUP]
+    idle = log.group(IDLE_GROUP)
+    if len(log.writes) != 2 or len(reads) != 2 or len(idle) != 1:
+        raise figures.FigureError(f"the log holds {len(log.writes)} writes, {len(reads)} reads and {len(idle)} idle reads, not 2, 2 and 1")
+    if {write.data & 1 for write in log.writes} != {0, 1}:
+        raise figures.FigureError("the writes do not store both values")
+
+    errors = sum((read.expected ^ read.dout) & 1 for read in reads)
+    figures.report("read_errors", errors)
+    figures.report("write_ns", max(write_time(data, write, vdd) for write in log.writes), 1e9)
+
+    ones, zeros = [], []
+    for read in reads:
+        edge = figures.clock_edge(data, read.time, vdd)
+        one, zero = figures.splits(data, edge, read.expected, vdd, columns=[0])
+        ones.append(one)
+        zeros.append(zero)
+    figures.report("split_one_mv", figures.least(ones), 1e3)
+    figures.report("split_zero_mv", figures.least(zeros), 1e3)
+
+    edge = figures.clock_edge(data, idle[0].time, vdd)
+    fire = data.crossing("v(sae)", vdd / 2, edge, edge + figures.ACCESS_WINDOW, rising=True)
+    if fire is None:
+        raise figures.FigureError("SAE never rose on the idle read")
+    figures.report("idle_split_mv", data.at("v(xdut.xcol0.inp)", fire) - data.at("v(xdut.xcol0.inn)", fire), 1e3)
+
+
+if __name__ == "__main__":
+    figures.main(measure)
