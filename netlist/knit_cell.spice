@@ -1,0 +1,22 @@
+* knit-rail 10T cell
+.subckt knit_cell WBL WWL WWLB RWL RBL RBLB VDD VSS VGND
+
+* write port
+* L 0.2u sits on the reverse short-channel hump, so a written 1 reaches a higher level at ss -40 C than at L 0.13u
+xaccess WBL WWL Q VSS sg13_lv_nmos w=0.4u l=0.2u $ wide rather than long: best drive for its leakage at ff 105 C
+
+* inverter A, skewed to a low trip point
+xpa QB Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ least device, highest threshold, loses to the pull-down at a weak written 1
+xna QB Q VSS VSS sg13_lv_nmos w=0.4u l=0.2u $ pulls QB down from the follower level of Q within the write budget
+
+* inverter B with the feedback cut
+xpb Q QB VDD VDD sg13_lv_pmos w=0.15u l=0.2u $ weak, so the access device wins a written 0 at sf -40 C
+xcut Q WWLB cut VSS sg13_lv_nmos w=0.15u l=0.13u $ least device, only holds Q low outside a write
+xnb cut QB VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ least device, short channel for low leakage
+
+* read stacks
+xrbl_word RBL RWL rbl_tail VSS sg13_lv_nmos w=0.15u l=4u $ long channel sets about 2 uA, 200 mV split at ss 105 C
+xrbl_data rbl_tail QB VGND VSS sg13_lv_nmos w=0.15u l=0.13u $ least gate load on QB
+xrblb_word RBLB RWL rblb_tail VSS sg13_lv_nmos w=0.15u l=4u $ matched to xrbl_word
+xrblb_data rblb_tail Q VGND VSS sg13_lv_nmos w=0.15u l=0.13u $ least gate load on Q
+.ends knit_cell
