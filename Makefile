@@ -7,13 +7,18 @@ PROGRAMS := march checker mismatch active energy
 VVP := $(PROGRAMS:%=build/cosim/%.vvp)
 HOST_SOURCES := benches/knit_host.sv rtl/knit_sequencer.sv
 
-.PHONY: all netlist cosim sim test pytest signoff write-margin clean
+.PHONY: all netlist benches cosim sim test pytest signoff write-margin clean
 
 all: cosim
 
-# Write the macro netlist from its generator
+# Write the generated netlists and bench data
 netlist:
+	$(PYTHON) netlist/gen_decoder.py netlist/knit_decoder.spice
 	$(PYTHON) netlist/gen_rail.py netlist/knit_rail.spice
+
+benches:
+	$(PYTHON) benches/gen_slice.py benches/knit_slice.spice
+	$(PYTHON) benches/gen_initial.py benches/checker_initial.inc
 
 # Compile one host program a bench
 cosim: $(VVP)
