@@ -21,7 +21,7 @@ xdut ROW0 ROW1 ROW2 ROW3 RWL_EN WWL_EN PRE_N SAE WDATA0 WDATA1 WDATA2 WDATA3 WDA
 + SENSE2 SENSE3 SENSE4 SENSE5 SENSE6 SENSE7 SENSE8 SENSE9 SENSE10 SENSE11 SENSE12 SENSE13 SENSE14
 + SENSE15 vp1 vp2 vdd 0 knit_rail
 
-.tran 0.1n 90n
+.tran 0.1n 130n
 .control
 set filetype=binary
 save v(clk) v(clk_drive) v(vdd) v(vp1_src) v(vp2_src) i(vvdd) i(vvp1) i(vvp2)

@@ -260,7 +260,9 @@ module knit_host #(
             read_row(target);
         end
 `elsif PROGRAM_ENERGY
+        // Write the rows first, because the energy deck sets no initial conditions
         wake_from_reset();
+        for (int target = 0; target < 4; target++) write_row(target, checkerboard(target, 1'b0));
         for (int target = 0; target < 4; target++) read_row(target);
 `else
         $fatal(1, "no host program was chosen at compile time");

@@ -177,6 +177,12 @@ def test_energy_per_read_known(tmp_path, capsys):
     assert printed(capsys)["read_energy_pj"] == pytest.approx(expected_power(0.1) * 10e-9 * 1e12, rel=0.02)
 
 
+def test_energy_write_among_reads_fails(tmp_path):
+    supply_run(tmp_path, "energy", "rrwr")
+    with pytest.raises(figures.FigureError):
+        energy.measure(["energy.py", str(tmp_path)])
+
+
 def test_energy_missing_log_fails(tmp_path):
     supply_run(tmp_path, "energy", "rrrr")
     (tmp_path / "host.log").unlink()

@@ -10,3 +10,8 @@ conductances of cold PSP devices drive it to a far denser factorisation.
 
 The decks now run with KLU (`klu` in the sign-off options), whose ordering does not depend on the values.
 The same 60 ns then took 137 s at both temperatures, with 17,100 fill-in entries.
+
+The checker's operating point at sf, 1.08 V, -40 C then failed in every stepping method, with NaN on the
+bench's SENSE loads. In power-down VGND floats, and at -40 C the leakage that sets its level is far
+below the 1e-12 S that ngspice's default gmin puts across every junction. With `gmin=1e-15` in the
+sign-off options the operating point converged by dynamic gmin stepping and put VGND at 0.89 V.
