@@ -92,6 +92,7 @@ def measure(argv):
     figures.report("pd_current_ua", figures.supply_current(data, start, stop), 1e6)
     figures.report("pd_vddl_current_ua", -data.mean("i(vvddl)", start, stop), 1e6)
     figures.report("pd_vgnd_mv", data.mean("v(xdut.vgnd)", start, stop), 1e3)
+    figures.report("pd_vgnd_drift_mv", abs(data.at("v(xdut.vgnd)", stop) - data.at("v(xdut.vgnd)", start)), 1e3)
 
 
 if __name__ == "__main__":

@@ -18,7 +18,7 @@ def pattern(row, inverse=False):
     return word ^ 0xFFFF if inverse else word
 
 
-def build(folder, access=None, splits=None, stuck=None, runt=0.0, pd_ua=1.5, dout_error=None, wake_reads=None):
+def build(folder, access=None, splits=None, stuck=None, runt=0.0, pd_ua=1.5, dout_error=None, wake_reads=None, vgnd_slope=0.0):
     """A checker run: settled hold, wake-up, 16 retention reads, 16 writes, 16 pattern reads, sleep, wake, 2 reads.
 
     Reads alternate even and odd rows throughout, so that every bit changes on every read.
@@ -91,7 +91,7 @@ def build(folder, access=None, splits=None, stuck=None, runt=0.0, pd_ua=1.5, dou
     run.constant("i(vvp1)", -pd_ua * 0.2e-6)
     run.constant("i(vvp2)", -pd_ua * 0.1e-6)
     run.constant("i(vvddl)", -0.05e-6)
-    run.constant("v(xdut.vgnd)", 0.3)
+    run.signals["v(xdut.vgnd)"] = 0.3 + vgnd_slope * run.time
     run.write(folder / "checker.raw")
     (folder / "host.log").write_text("\n".join(lines) + "\n")
 
@@ -173,6 +173,17 @@ def test_pattern_error_is_counted(tmp_path, capsys):
 def test_power_down_current_scales(tmp_path, capsys):
     build(tmp_path, pd_ua=3.0)
     assert figures_of(tmp_path, capsys)["pd_current_ua"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_settled_ground_has_no_drift(tmp_path, capsys):
+    build(tmp_path)
+    assert figures_of(tmp_path, capsys)["pd_vgnd_drift_mv"] == pytest.approx(0, abs=0.01)
+
+
+def test_rising_ground_shows_drift(tmp_path, capsys):
+    # 1 mV/ns over the window from 10 ns to 5 ns before the wake edge at 62.5 ns
+    build(tmp_path, vgnd_slope=1e6)
+    assert figures_of(tmp_path, capsys)["pd_vgnd_drift_mv"] == pytest.approx(47.5, abs=0.1)
 
 
 def test_unselected_word_line_peak(tmp_path, capsys):
