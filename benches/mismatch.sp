@@ -5,6 +5,9 @@ knit-rail mismatch: one column read and written under a mismatch sample
 .include knit_slice.spice
 .include harness.inc
 
+* Start row 5 at 0, so that the first write, of a 1, flips the cell
+.ic v(xdut.xcol0.xcell5.q)=0 v(xdut.xcol0.xcell5.qb)=1
+
 .model knit_host d_cosim simulation="ivlng" delay=10p sim_args=["$ROOT/build/cosim/mismatch.vvp"]
 
 * Supply the macro
