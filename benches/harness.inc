@@ -61,16 +61,19 @@ adrive [d_clk_en d_sleep_n d_wl_hold_n d_sae d_pre_n d_wwl_en d_rwl_en d_row3 d_
 .model drive_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
 
 * Buffer the sequencer outputs
+* Each cell is sized for its load: SAE carries 16 StrongARM tails, PRE_N 16 precharge drivers, and each
+* address and enable pin of the decoder about 29 um of gate. ROW, RWL_EN and WWL_EN use one cell type,
+* because the decoder's replica path assumes that they arrive together.
 xout_sleep SLEEP seq_sleep_n vddl 0 sg13g2_inv_2
 xout_wl_hold WL_HOLD seq_wl_hold_n vddl 0 sg13g2_inv_2
 xout_sae SAE seq_sae vddl 0 sg13g2_buf_8
 xout_pre_n PRE_N seq_pre_n vddl 0 sg13g2_buf_4
-xout_wwl_en WWL_EN seq_wwl_en vddl 0 sg13g2_buf_2
-xout_rwl_en RWL_EN seq_rwl_en vddl 0 sg13g2_buf_2
-xout_row0 ROW0 seq_row0 vddl 0 sg13g2_buf_2
-xout_row1 ROW1 seq_row1 vddl 0 sg13g2_buf_2
-xout_row2 ROW2 seq_row2 vddl 0 sg13g2_buf_2
-xout_row3 ROW3 seq_row3 vddl 0 sg13g2_buf_2
+xout_wwl_en WWL_EN seq_wwl_en vddl 0 sg13g2_buf_4
+xout_rwl_en RWL_EN seq_rwl_en vddl 0 sg13g2_buf_4
+xout_row0 ROW0 seq_row0 vddl 0 sg13g2_buf_4
+xout_row1 ROW1 seq_row1 vddl 0 sg13g2_buf_4
+xout_row2 ROW2 seq_row2 vddl 0 sg13g2_buf_4
+xout_row3 ROW3 seq_row3 vddl 0 sg13g2_buf_4
 xout_wdata0 WDATA0 seq_wdata0 vddl 0 sg13g2_buf_2
 xout_wdata1 WDATA1 seq_wdata1 vddl 0 sg13g2_buf_2
 xout_wdata2 WDATA2 seq_wdata2 vddl 0 sg13g2_buf_2
