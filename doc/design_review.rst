@@ -3,8 +3,9 @@ Design review
 
 The plan was read, before any circuit existed, against the requirements alone. Each finding below is a
 concrete failing case worked through the plan, with its severity, the change that answers it, and the run
-that covers it now. A second reading of the plan later gave findings 13 to 16. Where the covering run is not
-built yet, the row says so and the part stands in ``signoff/pending``.
+that covers it now. A second reading of the plan later gave findings 13 to 16. Every covering run named here
+was run on the schematic at the corners that its row names, and the README gives its figures. Where a
+covering part is not built yet, the row says so and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +41,7 @@ built yet, the row says so and the part stands in ``signoff/pending``.
        against 30 ns.
      - high
      - The sequencer idles and starts phase 1 at the edge that samples REQ; READY after W6, first read at W7.
-     - Checker ``wake_ns``.
+     - Checker ``wake_ns``, and ``tests/test_sequencer.py`` (wake edge to first read 17.5 ns in Icarus).
    * - 5
      - DOUT registered at the phase-3 edge, exactly at the 5 ns access limit.
      - medium
@@ -66,8 +67,9 @@ built yet, the row says so and the part stands in ``signoff/pending``.
    * - 9
      - The macro's CPU time per simulated nanosecond makes CI overrun.
      - medium
-     - CPU time measured on the first macro netlist, benches sized from it, holds at long steps.
-     - CI run times, recorded in the README.
+     - CPU time measured on the first macro netlist, benches kept short, and the cold corners solved with
+       KLU after the default solver's fill-in made them four times slower.
+     - CPU per simulated ns and CI run times, recorded in the README.
    * - 10
      - The read energy items add up to more than the figure quoted.
      - low
@@ -90,21 +92,25 @@ built yet, the row says so and the part stands in ``signoff/pending``.
      - WL_HOLD, a sequencer output that holds every word line low from always-on stages, is released two periods
        after the footer turns on. The checker's last write is an odd row while an even row is addressed at
        power-down, so WBL opposes the addressed row.
-     - Checker ``retention_errors`` after both wake-ups, ``wake_wwl_max_mv`` printed.
+     - Checker ``retention_errors`` after both wake-ups, and the project row ``wake_word_line`` (WWL at most
+       100 mV around every wake-up) at every corner.
    * - 14
      - A short hold does not lift VGND, so the wake-up row never sees a macro that has slept for seconds.
      - high
      - The checker starts from the power-down state's operating point, with the cells set by initial
        conditions, so VGND begins at its settled level.
-     - Checker ``wake_ns`` and ``retention_errors`` after the first wake-up, ``pd_vgnd_mv`` printed.
+     - Checker ``wake_ns`` and ``retention_errors`` after the first wake-up, ``pd_vgnd_mv`` printed, and the
+       project row ``settled_power_down`` (VGND drift at most 10 mV over the averaging window) at every corner.
    * - 15
      - Write and read times leave out the sequencer's clock tree and clock-to-output delay.
      - medium
-     - The co-simulation host delays every sequencer output by an estimate of 0.4 ns until the routed flow gives
-       a figure.
+     - The co-simulation host delays every sequencer output by 0.5 ns, an estimate of 0.4 ns for the clock tree
+       and clock-to-output delay until the routed flow gives a figure, plus 0.1 ns for the host's 100 ps time
+       step.
      - Checker ``read_access_ns``, mismatch ``write_ns``. The flow's own output delay is pending.
    * - 16
      - A write requested on the same edge as power-down is lost if SLEEP_REQ is tested first.
      - medium
      - REQ wins, and power-down follows at the end of the access.
-     - Sequencer RTL. The self-checking sequencer bench is pending.
+     - ``tests/test_sequencer.py`` in Icarus, which also catches a planted patch that lets power-down win. The
+       self-checking sequencer bench is pending.
