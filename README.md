@@ -35,7 +35,49 @@ with the sequencer co-simulated in Icarus. The run that made each figure is name
 Status says whether the figure meets the specification's limit. The full list of open items is
 `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+Figures come from `signoff sim signoff/knit_rail.toml BENCH --corner C`, one bench at one corner, on the
+schematic of commit 597b30e (the sign-off configuration of this tree), and `signoff run` in CI repeats them
+with the same seeds. Corners: tt 1.20 V 27 C, ss 1.08 V (-40 C and 105 C), ff 1.32 V 105 C, sf 1.08 V -40 C,
+fs 1.08 V 105 C.
+
+| Row | Limit | tt | ss -40 C | ss 105 C | ff | sf | fs | Status | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| Checkerboard and inverse, bit errors | 0 | 0 | | | | | | met | march |
+| Checkerboard, bit errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met | checker |
+| Read access (ns) | 5.0 at ss | 3.40 | 3.69 | 3.66 | 3.36 | 3.61 | 3.56 | met | checker |
+| Split at SAE, stored 1 (mV) | 100 at ss | 351 | 281 | 180 | 330 | 346 | 227 | met | checker |
+| Split at SAE, stored 0 (mV) | 100 at ss | 497 | 396 | 253 | 471 | 456 | 333 | met | checker |
+| Read errors, 30 seeds | 0 at ss | | 0 | 0 | | | | met | mismatch (slice) |
+| Write, worst of 30 seeds (ns) | 2.0 at ss | | 2.015 | 1.507 | | | | missed | mismatch (slice) |
+| Wake-up (ns) | 30 at ss | 20.9 | 21.2 | 21.2 | 20.9 | 21.0 | 21.1 | met | checker |
+| Power-down current (uA) | 3.0 at ff | 0.065 | 0.065 | 0.113 | 2.05 | 0.010 | 0.53 | met | checker |
+| Retention, bit errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met | checker |
+| Active power (mW) | 0.4 at tt | 0.121 | | | | | | met | active |
+| Read energy per word (pJ), stretch | 1.2 at tt | 1.59 | | | | | | missed, gates nothing | energy |
+| Model against read access | 15% | | | | | | | not built | none |
+| Sequencer bench, reset test, slack, routing | 0 failures, slack 0 | | | | | | | not built | none |
+| WWL around wake-up (mV), project row | 100 | 0.07 | 0.08 | 0.08 | 0.24 | 5.8 | 0.07 | met | checker |
+| VGND drift in the power-down window (mV), project row | 10 | 0.003 | 0.006 | 0.025 | 0.37 | 0.002 | 0.14 | met | checker |
+
+The checker also prints figures that no row judges. The largest unselected RWL during reads stays at or
+below 4.0 mV (ff). VGND settles in power-down at 0.68 V (tt), 0.77 V (ss -40 C), 0.60 V (ss 105 C), 0.81 V
+(ff), 0.89 V (sf) and 0.13 V (fs). The bench cells' own supply VDDL draws 1.2 uA at ff during the same
+window, which is the leakage of the kit cells that stand for the sequencer and the host, not of the macro.
+The slice's read with no row selected gives an idle split of 1.6 to 3.8 mV over the 60 samples at ss.
+
+Read access, split and read errors are specified on the extracted column, and the write and the read energy
+too are judged here on the schematic, because no block is drawn yet. The write row misses by 15 ps at its
+worst seed and stays on the pending list with that figure. Its causes and the three sizing attempts of the
+cell are in `doc/failures/` and `doc/write_margin.rst`.
+
+### Run times
+
+The first macro netlist, about 3,900 PSP devices with the bench cells, takes 2.3 s of CPU for each
+simulated ns at tt with the KLU solver (137 s for the first 60 ns of the march, one thread). With the default
+solver it took 2.7 s at 27 C and 15 s at -40 C (see `doc/failures/bench-cold-fill-in.rst`). Under the load of
+eight runs at once, the checker (648 ns) and the march (673 ns) took 30 to 40 minutes each, against the
+plan's 25 minutes, and a slice run of the mismatch bench about one minute. The CI run time is printed at the
+end of `.ci/run`.
 
 ## Using the macro
 
