@@ -76,8 +76,9 @@ The first macro netlist, about 3,900 PSP devices with the bench cells, takes 2.3
 simulated ns at tt with the KLU solver (137 s for the first 60 ns of the march, one thread). With the default
 solver it took 2.5 s at 27 C and 14 s at -40 C (see `doc/failures/bench-cold-fill-in.rst`). Under the load of
 eight runs at once, the checker (648 ns) and the march (673 ns) took 30 to 40 minutes each, against the
-plan's 25 minutes, and a slice run of the mismatch bench about one minute. The CI run time is printed at the
-end of `.ci/run`.
+plan's 25 minutes, and a slice run of the mismatch bench about one minute. A whole `.ci/run` in a fresh clone with an empty HOME on
+8 cores took 38 minutes (`make test` 2,291 s, of which the sign-off's spec check 2,276 s) and ended SIGNOFF OPEN,
+against the plan's 30 minutes. `.ci/run` prints its own time at the end.
 
 ## Using the macro
 
