@@ -9,3 +9,5 @@ leakage of 15.6 nA a cell at ff, 1.32 V, 105 C with WBL opposite to Q, against a
 The cause is the long, wide access device. At L 0.3 um the kit's NMOS leaks 20 nA/um at ff and 105 C,
 and the short, wide pull-down of inverter A has too little current at the follower level of Q. The fix
 tried next was a leakage-first sizing.
+
+The figures come from the schematic of the cell in ``benches/write_margin.sp``, run by ``make write-margin``.

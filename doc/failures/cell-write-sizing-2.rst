@@ -10,3 +10,5 @@ The cause is the follower level. A short access device stops Q near 0.47 V at ss
 short pull-down of inverter A carries well under 1 uA. The fix tried next used devices near L 0.2 um,
 where the reverse short-channel effect gives the most drive for the leakage, and wider devices,
 which leak less for each micrometre than least-width ones.
+
+The figures come from the schematic of the cell in ``benches/write_margin.sp``, run by ``make write-margin``.

@@ -13,3 +13,5 @@ current of an NMOS at 0.55 V gate and -40 C stays about 400 to 700 times its lea
 because mismatch moves the pull-down and the access device near their thresholds. No sizing of this
 topology at 1.08 V reached both targets, so both rows stay missed with these figures. A boosted word
 line, which the specification lists as later work, is the fix that would remove the trade.
+
+The figures come from the schematic of the cell in ``benches/write_margin.sp``, run by ``make write-margin``.

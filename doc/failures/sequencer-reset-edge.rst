@@ -10,3 +10,7 @@ unknown through the whole first power-down hold and driven the bridges to their 
 The host drives RST_N from unknown to 0 with a zero delay at time 0, after every process waits on its
 edges, so the sequencer resets before CLK runs. The RTL is unchanged, because a level held low is a valid
 reset for the silicon.
+
+The sequencer testbench that showed this was run in Icarus during development and is not in the
+repository. The committed check of the reset is ``tests/test_sequencer.py``, which fails on an unknown
+output after reset; the self-checking sequencer bench is pending.
