@@ -12,5 +12,5 @@ edges, so the sequencer resets before CLK runs. The RTL is unchanged, because a 
 reset for the silicon.
 
 The sequencer testbench that showed this was run in Icarus during development and is not in the
-repository. The committed check of the reset is ``tests/test_sequencer.py``, which fails on an unknown
-output after reset; the self-checking sequencer bench is pending.
+repository. ``tests/test_sequencer.py`` checks that no output is unknown once the sequencer has left reset and
+woken. The reset test that fails on any unknown output, and the self-checking sequencer bench, are pending.
