@@ -30,13 +30,13 @@ def netlist():
         wrapped(f"xcol0 {column_rwl} {bus('WWL', ROWS)} {bus('WWLB', ROWS)} PRE_N SAE WDATA0 SENSE0 VP1 VP2 VDD VSS VGND knit_column"),
         "",
         f"* Load row {IDLE_ROW} as its cell would",
-        f"xrwl{IDLE_ROW}_load VSS RWL{IDLE_ROW} VSS VSS sg13_lv_nmos w=0.3u l=4u",
+        f"xrwl{IDLE_ROW}_load VSS RWL{IDLE_ROW} VSS VSS sg13_lv_nmos w=0.3u l=2u",
         "",
         "* Load the word lines as the other 15 columns do",
         "* Each device has the gate area of the 15 cells' devices on that line.",
     ]
     for row in ROWS:
-        lines.append(f"xrwl{row}_other VSS RWL{row} VSS VSS sg13_lv_nmos w=4.5u l=4u")
+        lines.append(f"xrwl{row}_other VSS RWL{row} VSS VSS sg13_lv_nmos w=4.5u l=2u")
         lines.append(f"xwwl{row}_other VSS WWL{row} VSS VSS sg13_lv_nmos w=6u l=0.2u")
         lines.append(f"xwwlb{row}_other VSS WWLB{row} VSS VSS sg13_lv_nmos w=2.25u l=0.13u")
     lines += [

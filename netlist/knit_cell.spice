@@ -15,8 +15,8 @@ xcut Q WWLB cut VSS sg13_lv_nmos w=0.15u l=0.13u $ least device, only holds Q lo
 xnb cut QB VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ least device, short channel for low leakage
 
 * read stacks
-xrbl_word RBL RWL rbl_tail VSS sg13_lv_nmos w=0.15u l=4u $ long channel sets about 2 uA, 200 mV split at ss 105 C
+xrbl_word RBL RWL rbl_tail VSS sg13_lv_nmos w=0.15u l=2u $ about 370 mV split at ss 105 C, half the RWL load of l=4u
 xrbl_data rbl_tail QB VGND VSS sg13_lv_nmos w=0.15u l=0.13u $ least gate load on QB
-xrblb_word RBLB RWL rblb_tail VSS sg13_lv_nmos w=0.15u l=4u $ matched to xrbl_word
+xrblb_word RBLB RWL rblb_tail VSS sg13_lv_nmos w=0.15u l=2u $ matched to xrbl_word
 xrblb_data rblb_tail Q VGND VSS sg13_lv_nmos w=0.15u l=0.13u $ least gate load on Q
 .ends knit_cell
