@@ -2,12 +2,14 @@
 
 SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PROGRAMS := march checker mismatch active energy
 VVP := $(PROGRAMS:%=build/cosim/%.vvp)
 HOST_SOURCES := benches/knit_host.sv rtl/knit_sequencer.sv
 
-.PHONY: all netlist benches cosim sim test pytest signoff write-margin clean
+.PHONY: all netlist benches cosim layout sim test pytest signoff write-margin clean
 
 all: cosim
 
@@ -19,6 +21,10 @@ netlist:
 benches:
 	$(PYTHON) benches/gen_slice.py benches/knit_slice.spice
 	$(PYTHON) benches/gen_initial.py benches/checker_initial.inc
+
+# Draw the column
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/knit_column.py build/gds/knit_column.gds
 
 # Compile one host program a bench
 cosim: $(VVP)

@@ -44,8 +44,9 @@ xdly3_p RELEASE DLY2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ drives three reset ga
 xdly3_n RELEASE DLY2 VGND VSS sg13_lv_nmos w=0.15u l=0.13u $ slow fall is harmless, reset turns on during precharge
 
 * coupling capacitors, about 20 fF against 8 fF at the latch input
-xcc_rbl RBL INP cap_cmim w=3.6u l=3.6u $ 20 fF, large against the latch input
-xcc_rblb RBLB INN cap_cmim w=3.6u l=3.6u $ matched to xcc_rbl
+* Put the latch input on the top plate, so the bottom plate's wiring load falls on the bitline.
+xcc_rbl INP RBL cap_cmim w=3.6u l=3.6u $ 20 fF, large against the latch input
+xcc_rblb INN RBLB cap_cmim w=3.6u l=3.6u $ matched to xcc_rbl
 
 * latch input reset to VDD
 xrst_inp INP RELEASE VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ resets 20 fF within the 2.5 ns precharge phase
