@@ -22,6 +22,21 @@ def write_time(data, write, vdd):
     return max(q, qb) - edge
 
 
+def read_errors(reads):
+    return sum((read.expected ^ read.dout) & 1 for read in reads)
+
+
+def read_splits(data, reads, vdd):
+    """Least split of column 0 over the reads: (stored 1, stored 0)."""
+    ones, zeros = [], []
+    for read in reads:
+        edge = figures.clock_edge(data, read.time, vdd)
+        one, zero = figures.splits(data, edge, read.expected, vdd, columns=[0])
+        ones.append(one)
+        zeros.append(zero)
+    return figures.least(ones), figures.least(zeros)
+
+
 def measure(argv):
     folder = figures.run_folder(argv)
     vdd = figures.supply()
@@ -35,18 +50,12 @@ def measure(argv):
     if {write.data & 1 for write in log.writes} != {0, 1}:
         raise figures.FigureError("the writes do not store both values")
 
-    errors = sum((read.expected ^ read.dout) & 1 for read in reads)
-    figures.report("read_errors", errors)
+    figures.report("read_errors", read_errors(reads))
     figures.report("write_ns", max(write_time(data, write, vdd) for write in log.writes), 1e9)
 
-    ones, zeros = [], []
-    for read in reads:
-        edge = figures.clock_edge(data, read.time, vdd)
-        one, zero = figures.splits(data, edge, read.expected, vdd, columns=[0])
-        ones.append(one)
-        zeros.append(zero)
-    figures.report("split_one_mv", figures.least(ones), 1e3)
-    figures.report("split_zero_mv", figures.least(zeros), 1e3)
+    one, zero = read_splits(data, reads, vdd)
+    figures.report("split_one_mv", one, 1e3)
+    figures.report("split_zero_mv", zero, 1e3)
 
     edge = figures.clock_edge(data, idle[0].time, vdd)
     fire = data.crossing("v(sae)", vdd / 2, edge, edge + figures.ACCESS_WINDOW, rising=True)
