@@ -5,9 +5,8 @@
 *   .model knit_host d_cosim simulation="ivlng" delay=10p sim_args=["$ROOT/build/cosim/checker.vvp"]
 * sign-off replaces $ROOT with the project's root. By hand, write the absolute path of the vvp file, in lower case,
 * because ngspice lowers the case of sim_args. Further strings in sim_args are plusargs of the host
-* (+hold1_ns=N, +hold2_ns=N, +idle_word=HEX).
-
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* (+hold1_ns=N, +hold2_ns=N, +idle_word=HEX). The kit's standard cells come from the configuration's
+* [spice] include.
 
 * Supply the bench cells
 Vvddl vddl 0 {vdd}

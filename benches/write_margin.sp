@@ -1,7 +1,7 @@
 Write margin of one knit_cell
 
 * corner
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss_mismatch
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss_mismatch
 .option seed=1
 .temp -40
 .param vdd=1.08

@@ -60,8 +60,9 @@ def write_spiceinit(folder, pdk_root):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def make_deck(template, root, section, seed, temp, vdd, footer):
-    deck = substitute(template, r"^\.lib (\S+cornerMOSlv\.lib) \S+$", rf".lib \g<1> {section}")
+def make_deck(template, root, section, seed, temp, vdd, footer, pdk_root):
+    models = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+    deck = substitute(template, r"^\.lib \S+cornerMOSlv\.lib \S+$", f".lib {models} {section}")
     deck = substitute(deck, r"^\.option seed=\d+$", f".option seed={seed}")
     deck = substitute(deck, r"^\.temp \S+$", f".temp {temp}")
     deck = substitute(deck, r"^\.param vdd=\S+$", f".param vdd={vdd}")
@@ -242,10 +243,10 @@ def main(argv):
     try:
         for corner, section, temp, vdd in WRITE_CORNERS:
             for seed in seeds:
-                deck = make_deck(template, root, section, seed, temp, vdd, FOOTER_AWAKE)
+                deck = make_deck(template, root, section, seed, temp, vdd, FOOTER_AWAKE, options.pdk_root)
                 jobs.append((f"{corner}_seed{seed}", deck, WRITE_FIGURES + EDGE_FIGURES))
         corner, section, temp, vdd = LEAK_CORNER
-        jobs.append((f"{corner}_leak", make_deck(template, root, section, 1, temp, vdd, FOOTER_ASLEEP), LEAK_FIGURES))
+        jobs.append((f"{corner}_leak", make_deck(template, root, section, 1, temp, vdd, FOOTER_ASLEEP, options.pdk_root), LEAK_FIGURES))
     except RunError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
