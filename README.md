@@ -95,8 +95,10 @@ against the plan's 30 minutes. `.ci/run` prints its own time at the end.
 | VP1, VP2 | supply | Precharge levels, 0.80 V and 0.60 V, each through 100 ohm |
 
 An access takes four clock periods. The edge that samples REQ high while READY is high starts phase 1, and
-an access can follow another without a gap. Hold REQ, WE, ADDR and DIN until the edge that takes them. DOUT
-is valid from the end of phase 4 (the read edge plus four periods) until the next read ends. If REQ and
+an access can follow another without a gap. Hold REQ, WE, ADDR and DIN until the edge that takes them. The
+edge that ends phase 3, three periods (7.5 ns) after the read edge, loads DOUT from SENSE, and DOUT then holds
+until the same edge of the next read. The edge that ends phase 4 is the first one at which READY is high again
+and the usual one at which to take DOUT. If REQ and
 SLEEP_REQ are sampled high on the same edge, the access runs first and power-down follows when it ends.
 
 To enter power-down, raise SLEEP_REQ while the macro is idle. Once ASLEEP is high you can stop CLK low. To
