@@ -20,6 +20,7 @@ netlist:
 
 benches:
 	$(PYTHON) benches/gen_slice.py benches/knit_slice.spice
+	$(PYTHON) netlist/gen_rail.py --metered benches/knit_rail_metered.spice
 	$(PYTHON) benches/gen_initial.py benches/checker_initial.inc
 
 # Draw the column

@@ -9,7 +9,12 @@
 * [spice] include.
 
 * Supply the bench cells
+* The sequencer's output cells have supplies of their own, so that the charge that they put into the
+* macro's inputs can be told apart, SAE's and PRE_N's separately.
 Vvddl vddl 0 {vdd}
+Vvddo vddo 0 {vdd}
+Vvddo_sae vddo_sae 0 {vdd}
+Vvddo_pre vddo_pre 0 {vdd}
 
 * Gate the clock
 * CLK_EN changes only while CLK_FREE is low, so the gated clock never has a runt.
@@ -63,29 +68,29 @@ adrive [d_clk_en d_sleep_n d_wl_hold_n d_sae d_pre_n d_wwl_en d_rwl_en d_row3 d_
 * Each cell is sized for its load: SAE carries 16 StrongARM tails, PRE_N 16 precharge drivers, and each
 * address and enable pin of the decoder about 29 um of gate. ROW, RWL_EN and WWL_EN use one cell type,
 * because the decoder's replica path assumes that they arrive together.
-xout_sleep SLEEP seq_sleep_n vddl 0 sg13g2_inv_2
-xout_wl_hold WL_HOLD seq_wl_hold_n vddl 0 sg13g2_inv_2
-xout_sae SAE seq_sae vddl 0 sg13g2_buf_8
-xout_pre_n PRE_N seq_pre_n vddl 0 sg13g2_buf_4
-xout_wwl_en WWL_EN seq_wwl_en vddl 0 sg13g2_buf_4
-xout_rwl_en RWL_EN seq_rwl_en vddl 0 sg13g2_buf_4
-xout_row0 ROW0 seq_row0 vddl 0 sg13g2_buf_4
-xout_row1 ROW1 seq_row1 vddl 0 sg13g2_buf_4
-xout_row2 ROW2 seq_row2 vddl 0 sg13g2_buf_4
-xout_row3 ROW3 seq_row3 vddl 0 sg13g2_buf_4
-xout_wdata0 WDATA0 seq_wdata0 vddl 0 sg13g2_buf_2
-xout_wdata1 WDATA1 seq_wdata1 vddl 0 sg13g2_buf_2
-xout_wdata2 WDATA2 seq_wdata2 vddl 0 sg13g2_buf_2
-xout_wdata3 WDATA3 seq_wdata3 vddl 0 sg13g2_buf_2
-xout_wdata4 WDATA4 seq_wdata4 vddl 0 sg13g2_buf_2
-xout_wdata5 WDATA5 seq_wdata5 vddl 0 sg13g2_buf_2
-xout_wdata6 WDATA6 seq_wdata6 vddl 0 sg13g2_buf_2
-xout_wdata7 WDATA7 seq_wdata7 vddl 0 sg13g2_buf_2
-xout_wdata8 WDATA8 seq_wdata8 vddl 0 sg13g2_buf_2
-xout_wdata9 WDATA9 seq_wdata9 vddl 0 sg13g2_buf_2
-xout_wdata10 WDATA10 seq_wdata10 vddl 0 sg13g2_buf_2
-xout_wdata11 WDATA11 seq_wdata11 vddl 0 sg13g2_buf_2
-xout_wdata12 WDATA12 seq_wdata12 vddl 0 sg13g2_buf_2
-xout_wdata13 WDATA13 seq_wdata13 vddl 0 sg13g2_buf_2
-xout_wdata14 WDATA14 seq_wdata14 vddl 0 sg13g2_buf_2
-xout_wdata15 WDATA15 seq_wdata15 vddl 0 sg13g2_buf_2
+xout_sleep SLEEP seq_sleep_n vddo 0 sg13g2_inv_2
+xout_wl_hold WL_HOLD seq_wl_hold_n vddo 0 sg13g2_inv_2
+xout_sae SAE seq_sae vddo_sae 0 sg13g2_buf_8
+xout_pre_n PRE_N seq_pre_n vddo_pre 0 sg13g2_buf_4
+xout_wwl_en WWL_EN seq_wwl_en vddo 0 sg13g2_buf_4
+xout_rwl_en RWL_EN seq_rwl_en vddo 0 sg13g2_buf_4
+xout_row0 ROW0 seq_row0 vddo 0 sg13g2_buf_4
+xout_row1 ROW1 seq_row1 vddo 0 sg13g2_buf_4
+xout_row2 ROW2 seq_row2 vddo 0 sg13g2_buf_4
+xout_row3 ROW3 seq_row3 vddo 0 sg13g2_buf_4
+xout_wdata0 WDATA0 seq_wdata0 vddo 0 sg13g2_buf_2
+xout_wdata1 WDATA1 seq_wdata1 vddo 0 sg13g2_buf_2
+xout_wdata2 WDATA2 seq_wdata2 vddo 0 sg13g2_buf_2
+xout_wdata3 WDATA3 seq_wdata3 vddo 0 sg13g2_buf_2
+xout_wdata4 WDATA4 seq_wdata4 vddo 0 sg13g2_buf_2
+xout_wdata5 WDATA5 seq_wdata5 vddo 0 sg13g2_buf_2
+xout_wdata6 WDATA6 seq_wdata6 vddo 0 sg13g2_buf_2
+xout_wdata7 WDATA7 seq_wdata7 vddo 0 sg13g2_buf_2
+xout_wdata8 WDATA8 seq_wdata8 vddo 0 sg13g2_buf_2
+xout_wdata9 WDATA9 seq_wdata9 vddo 0 sg13g2_buf_2
+xout_wdata10 WDATA10 seq_wdata10 vddo 0 sg13g2_buf_2
+xout_wdata11 WDATA11 seq_wdata11 vddo 0 sg13g2_buf_2
+xout_wdata12 WDATA12 seq_wdata12 vddo 0 sg13g2_buf_2
+xout_wdata13 WDATA13 seq_wdata13 vddo 0 sg13g2_buf_2
+xout_wdata14 WDATA14 seq_wdata14 vddo 0 sg13g2_buf_2
+xout_wdata15 WDATA15 seq_wdata15 vddo 0 sg13g2_buf_2

@@ -17,7 +17,11 @@ def measure(argv):
         raise figures.FigureError(f"the log holds {len(accesses)} accesses, not {ACCESSES} reads and writes")
     start = figures.clock_edge(data, accesses[0], vdd)
     stop = figures.clock_edge(data, accesses[-1], vdd) + 4 * figures.PERIOD
-    figures.report("power_mw", figures.power(data, start, stop), 1e3)
+    macro = figures.power(data, start, stop, vdd)
+    pins = figures.pin_power(data, start, stop, vdd)
+    figures.report("power_mw", macro, 1e3)
+    figures.report("pins_power_mw", pins, 1e3)
+    figures.report("power_with_pins_mw", macro + pins, 1e3)
     figures.report("bit_errors", hostlog.bit_errors(log.reads))
     figures.report("window_ns", stop - start, 1e9)
 

@@ -5,6 +5,9 @@ from measure import figures, hostlog, waves
 
 READS = 4
 
+# The read word lines draw their charge through the decoder's shared header, and nothing else does.
+WORD_LINE_HEADER = "@n.xdut.xdecoder.xread_header.nsg13_lv_pmos[ids]"
+
 
 def measure(argv):
     folder = figures.run_folder(argv)
@@ -18,8 +21,29 @@ def measure(argv):
         raise figures.FigureError("a write falls among the reads, so the window holds more than reads")
     start = figures.clock_edge(data, log.reads[0].time, vdd)
     stop = figures.clock_edge(data, log.reads[-1].time, vdd) + 4 * figures.PERIOD
-    figures.report("read_energy_pj", figures.power(data, start, stop) * (stop - start) / READS, 1e12)
+    per_read = (stop - start) / READS
+    macro = figures.power(data, start, stop, vdd) * per_read
+    pins = figures.pin_power(data, start, stop, vdd) * per_read
+    figures.report("read_energy_pj", macro, 1e12)
+    figures.report("pins_energy_pj", pins, 1e12)
+    figures.report("read_energy_with_pins_pj", macro + pins, 1e12)
     figures.report("bit_errors", hostlog.bit_errors(log.reads))
+
+    # Break the read down by net group
+    word_lines = vdd * abs(data.mean(WORD_LINE_HEADER, start, stop)) * per_read
+    groups = {
+        "word_lines": word_lines,
+        "decoder": figures.source_power(data, "vdd_decoder", vdd, start, stop) * per_read - word_lines,
+        "columns": figures.source_power(data, "vdd_columns", vdd, start, stop) * per_read,
+        "bitlines": figures.reference_power(data, start, stop) * per_read,
+        "footer": figures.source_power(data, "vdd_footer", vdd, start, stop) * per_read,
+        "clock_pin": figures.clock_power(data, start, stop) * per_read,
+        "sae_pin": figures.source_power(data, "vddo_sae", vdd, start, stop) * per_read,
+        "pre_n_pin": figures.source_power(data, "vddo_pre", vdd, start, stop) * per_read,
+        "other_pins": figures.source_power(data, "vddo", vdd, start, stop) * per_read,
+    }
+    for name, value in groups.items():
+        figures.report(f"energy_{name}_pj", value, 1e12)
 
 
 if __name__ == "__main__":

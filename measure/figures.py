@@ -88,12 +88,37 @@ def clock_current(data, start, stop):
     return (data.mean("v(clk_drive)", start, stop) - data.mean("v(clk)", start, stop)) / 50.0
 
 
-def power(data, start, stop):
-    """Mean power from VDD, VP1, VP2 and the clock pin over [start, stop]; VDDL, which feeds the bench's cells, is left out."""
-    drawn = data["v(vdd)"] * -data["i(vvdd)"]
-    drawn = drawn + data["v(vp1_src)"] * -data["i(vvp1)"] + data["v(vp2_src)"] * -data["i(vvp2)"]
-    drawn = drawn + data["v(clk_drive)"] * (data["v(clk_drive)"] - data["v(clk)"]) / 50.0
+# VDD sources of the metered macro, and of the sequencer's output cells
+MACRO_SUPPLIES = ("vdd_decoder", "vdd_footer", "vdd_columns")
+PIN_SUPPLIES = ("vddo", "vddo_sae", "vddo_pre")
+
+
+def source_power(data, source, vdd, start, stop):
+    """Mean power that the DC source v<source> at vdd delivers over [start, stop]."""
+    return -vdd * data.mean(f"i(v{source})", start, stop)
+
+
+def reference_power(data, start, stop):
+    """Mean power from VP1 and VP2 over [start, stop]."""
+    drawn = data["v(vp1_src)"] * -data["i(vvp1)"] + data["v(vp2_src)"] * -data["i(vvp2)"]
     return waves.window_mean(data.time, drawn, start, stop)
+
+
+def clock_power(data, start, stop):
+    """Mean power into the CLK pin through its 50 ohm source resistor over [start, stop]."""
+    drawn = data["v(clk_drive)"] * (data["v(clk_drive)"] - data["v(clk)"]) / 50.0
+    return waves.window_mean(data.time, drawn, start, stop)
+
+
+def power(data, start, stop, vdd):
+    """Mean power from VDD, VP1, VP2 and the clock pin over [start, stop]; the bench's own cells are left out."""
+    supplies = sum(source_power(data, source, vdd, start, stop) for source in MACRO_SUPPLIES)
+    return supplies + reference_power(data, start, stop) + clock_power(data, start, stop)
+
+
+def pin_power(data, start, stop, vdd):
+    """Mean power of the sequencer's output cells, which charge the macro's control inputs."""
+    return sum(source_power(data, source, vdd, start, stop) for source in PIN_SUPPLIES)
 
 
 def report(name, value, unit_scale=1.0, digits=4):

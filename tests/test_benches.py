@@ -126,15 +126,21 @@ def test_slice_missing_waveform_fails(tmp_path):
         mismatch.measure(["mismatch.py", str(tmp_path)])
 
 
-def supply_run(folder, name, kinds, vdd_ma=0.1, clock_swing=True):
+def supply_run(folder, name, kinds, vdd_ma=0.1, clock_swing=True, pins_ma=0.02):
     """Accesses every 10 ns from 20 ns with a steady VDD current and a clock into a known load."""
     run = synthetic.Run(stop=20e-9 + 10e-9 * (len(kinds) + 1), step_size=10e-12)
     clock = run.clock(20e-9, run.time[-1])
     run.signals["v(clk_drive)"] = clock
     # A 50 ohm drop of 1 mV while the clock is high gives 20 uA into the pin at VDD.
     run.signals["v(clk)"] = clock - (1e-3 * clock / VDD if clock_swing else 0)
-    run.constant("v(vdd)", VDD)
-    run.constant("i(vvdd)", -vdd_ma * 1e-3)
+    # The decoder, footer and columns draw a fifth, a tenth and the rest of the VDD current.
+    run.constant("i(vvdd_decoder)", -vdd_ma * 1e-3 * 0.2)
+    run.constant("i(vvdd_footer)", -vdd_ma * 1e-3 * 0.1)
+    run.constant("i(vvdd_columns)", -vdd_ma * 1e-3 * 0.7)
+    run.constant("@n.xdut.xdecoder.xread_header.nsg13_lv_pmos[ids]", -vdd_ma * 1e-3 * 0.05)
+    run.constant("i(vvddo)", -pins_ma * 1e-3 * 0.5)
+    run.constant("i(vvddo_sae)", -pins_ma * 1e-3 * 0.3)
+    run.constant("i(vvddo_pre)", -pins_ma * 1e-3 * 0.2)
     run.constant("v(vp1_src)", 0.8)
     run.constant("i(vvp1)", -10e-6)
     run.constant("v(vp2_src)", 0.6)
@@ -175,6 +181,28 @@ def test_energy_per_read_known(tmp_path, capsys):
     supply_run(tmp_path, "energy", "rrrr")
     energy.measure(["energy.py", str(tmp_path)])
     assert printed(capsys)["read_energy_pj"] == pytest.approx(expected_power(0.1) * 10e-9 * 1e12, rel=0.02)
+
+
+def test_energy_groups_known(tmp_path, capsys):
+    supply_run(tmp_path, "energy", "rrrr", vdd_ma=0.1, pins_ma=0.04)
+    energy.measure(["energy.py", str(tmp_path)])
+    found = printed(capsys)
+    per_read = 10e-9 * 1e12
+    assert found["energy_word_lines_pj"] == pytest.approx(VDD * 0.1e-3 * 0.05 * per_read, rel=0.02)
+    assert found["energy_decoder_pj"] == pytest.approx(VDD * 0.1e-3 * 0.15 * per_read, rel=0.02)
+    assert found["energy_columns_pj"] == pytest.approx(VDD * 0.1e-3 * 0.7 * per_read, rel=0.02)
+    assert found["energy_bitlines_pj"] == pytest.approx((0.8 * 10e-6 + 0.6 * 5e-6) * per_read, rel=0.02)
+    assert found["energy_sae_pin_pj"] == pytest.approx(VDD * 0.04e-3 * 0.3 * per_read, rel=0.02)
+    assert found["pins_energy_pj"] == pytest.approx(VDD * 0.04e-3 * per_read, rel=0.02)
+    assert found["read_energy_with_pins_pj"] == pytest.approx(found["read_energy_pj"] + found["pins_energy_pj"], rel=1e-3)
+
+
+def test_active_pin_power_known(tmp_path, capsys):
+    supply_run(tmp_path, "active", "rwrwrwrw", pins_ma=0.05)
+    active.measure(["active.py", str(tmp_path)])
+    found = printed(capsys)
+    assert found["pins_power_mw"] == pytest.approx(VDD * 0.05, rel=0.02)
+    assert found["power_with_pins_mw"] == pytest.approx(expected_power(0.1) * 1e3 + VDD * 0.05, rel=0.02)
 
 
 def test_energy_write_among_reads_fails(tmp_path):
