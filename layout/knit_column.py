@@ -42,6 +42,34 @@ def load_kit():
     return layout
 
 
+# Shared drawing steps, in um
+def device(layout, name, **params):
+    """A variant of a kit PCell, such as device(layout, "nmos", w="0.4u", l="0.2u")."""
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError(f"the kit has no PCell {name}")
+    return cell
+
+
+def place(top, cell, x, y, mirror=False, angle=0):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, angle, mirror, x, y)))
+
+
+def rect(layout, top, layer, x1, y1, x2, y2):
+    top.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
+
+
+def label(layout, top, layer, text, x, y):
+    top.shapes(layout.layer(*LABELS[layer])).insert(db.DText(text, x, y))
+
+
+def via(layout, top, bottom, upper, x, y, columns=1, rows=1):
+    """A kit via stack from metal bottom up to metal upper, centred on (x, y)."""
+    cell = device(layout, "via_stack", b_layer=bottom, t_layer=upper, vn_columns=columns, vn_rows=rows)
+    place(top, cell, x, y)
+    return cell
+
+
 # Draw the array
 
 
