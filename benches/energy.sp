@@ -29,7 +29,6 @@ xdut ROW0 ROW1 ROW2 ROW3 RWL_EN WWL_EN PRE_N SAE WDATA0 WDATA1 WDATA2 WDATA3 WDA
 set filetype=binary
 save v(clk) v(clk_drive) v(vp1_src) v(vp2_src) i(vvp1) i(vvp2)
 save i(vvdd_decoder) i(vvdd_footer) i(vvdd_columns) i(vvddo) i(vvddo_sae) i(vvddo_pre)
-save @n.xdut.xdecoder.xread_header.nsg13_lv_pmos[ids]
 run
 write energy.raw
 .endc

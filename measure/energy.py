@@ -5,9 +5,6 @@ from measure import figures, hostlog, waves
 
 READS = 4
 
-# The read word lines draw their charge through the decoder's shared header, and nothing else does.
-WORD_LINE_HEADER = "@n.xdut.xdecoder.xread_header.nsg13_lv_pmos[ids]"
-
 
 def measure(argv):
     folder = figures.run_folder(argv)
@@ -30,10 +27,9 @@ def measure(argv):
     figures.report("bit_errors", hostlog.bit_errors(log.reads))
 
     # Break the read down by net group
-    word_lines = vdd * abs(data.mean(WORD_LINE_HEADER, start, stop)) * per_read
+    # The word lines draw their charge through the decoder's own supply pin, so they count with the decoder.
     groups = {
-        "word_lines": word_lines,
-        "decoder": figures.source_power(data, "vdd_decoder", vdd, start, stop) * per_read - word_lines,
+        "decoder_and_word_lines": figures.source_power(data, "vdd_decoder", vdd, start, stop) * per_read,
         "columns": figures.source_power(data, "vdd_columns", vdd, start, stop) * per_read,
         "bitlines": figures.reference_power(data, start, stop) * per_read,
         "footer": figures.source_power(data, "vdd_footer", vdd, start, stop) * per_read,

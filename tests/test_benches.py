@@ -137,7 +137,6 @@ def supply_run(folder, name, kinds, vdd_ma=0.1, clock_swing=True, pins_ma=0.02):
     run.constant("i(vvdd_decoder)", -vdd_ma * 1e-3 * 0.2)
     run.constant("i(vvdd_footer)", -vdd_ma * 1e-3 * 0.1)
     run.constant("i(vvdd_columns)", -vdd_ma * 1e-3 * 0.7)
-    run.constant("@n.xdut.xdecoder.xread_header.nsg13_lv_pmos[ids]", -vdd_ma * 1e-3 * 0.05)
     run.constant("i(vvddo)", -pins_ma * 1e-3 * 0.5)
     run.constant("i(vvddo_sae)", -pins_ma * 1e-3 * 0.3)
     run.constant("i(vvddo_pre)", -pins_ma * 1e-3 * 0.2)
@@ -188,8 +187,7 @@ def test_energy_groups_known(tmp_path, capsys):
     energy.measure(["energy.py", str(tmp_path)])
     found = printed(capsys)
     per_read = 10e-9 * 1e12
-    assert found["energy_word_lines_pj"] == pytest.approx(VDD * 0.1e-3 * 0.05 * per_read, rel=0.02)
-    assert found["energy_decoder_pj"] == pytest.approx(VDD * 0.1e-3 * 0.15 * per_read, rel=0.02)
+    assert found["energy_decoder_and_word_lines_pj"] == pytest.approx(VDD * 0.1e-3 * 0.2 * per_read, rel=0.02)
     assert found["energy_columns_pj"] == pytest.approx(VDD * 0.1e-3 * 0.7 * per_read, rel=0.02)
     assert found["energy_bitlines_pj"] == pytest.approx((0.8 * 10e-6 + 0.6 * 5e-6) * per_read, rel=0.02)
     assert found["energy_sae_pin_pj"] == pytest.approx(VDD * 0.04e-3 * 0.3 * per_read, rel=0.02)
