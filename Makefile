@@ -5,11 +5,11 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-PROGRAMS := march checker mismatch active energy
+PROGRAMS := march checker mismatch active energy sleep
 VVP := $(PROGRAMS:%=build/cosim/%.vvp)
 HOST_SOURCES := benches/knit_host.sv rtl/knit_sequencer.sv
 
-.PHONY: all netlist benches cosim layout sim test pytest signoff write-margin clean
+.PHONY: all netlist benches cosim layout sim test pytest signoff write-margin crossings clean
 
 all: cosim
 
@@ -22,6 +22,8 @@ benches:
 	$(PYTHON) benches/gen_slice.py benches/knit_slice.spice
 	$(PYTHON) netlist/gen_rail.py --metered benches/knit_rail_metered.spice
 	$(PYTHON) benches/gen_initial.py benches/checker_initial.inc
+	$(PYTHON) benches/gen_initial.py --state zeros benches/sleep_zeros_initial.inc
+	$(PYTHON) benches/gen_initial.py --state ones benches/sleep_ones_initial.inc
 
 # Draw the column
 layout:
@@ -53,6 +55,10 @@ signoff: cosim layout
 # Size the cell from its write margin over 30 seeds
 write-margin:
 	$(PYTHON) measure/write_margin.py
+
+# Run the shortest benches at the corner crossings into doc/corner_crossings.rst
+crossings: cosim layout
+	$(PYTHON) measure/crossings.py
 
 clean:
 	rm -rf build spec

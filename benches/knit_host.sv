@@ -5,8 +5,8 @@
 // analog step at 100 ps, so no reversal exceeds it.
 `timescale 1ns / 100ps
 
-// Choose the program at compile time with PROGRAM_MARCH, PROGRAM_CHECKER, PROGRAM_MISMATCH, PROGRAM_ACTIVE or
-// PROGRAM_ENERGY. The plusargs +hold1_ns=N, +hold2_ns=N and +idle_word=HEX override the parameters.
+// Choose the program at compile time with PROGRAM_MARCH, PROGRAM_CHECKER, PROGRAM_MISMATCH, PROGRAM_ACTIVE,
+// PROGRAM_ENERGY or PROGRAM_SLEEP. The plusargs +hold1_ns=N, +hold2_ns=N and +idle_word=HEX override the parameters.
 module knit_host #(
     // Stands for the sequencer's clock tree and clock-to-output delay (0.4 ns) until the routed flow gives a
     // figure, plus 0.1 ns because the host can see a clock edge up to one 100 ps time step early.
@@ -240,8 +240,8 @@ module knit_host #(
         read_row(15);
         for (int target = 0; target < 15; target++) read_row(target);
 
-        // Row 14 stays addressed through power-down while WBL carries row 15's word, its inverse. The first read
-        // after wake-up is row 15, so every bit must change, and the read of row 14 shows any write at wake-up.
+        // Row 14 stays addressed through power-down with WBL parked at 0. The first read after wake-up is row 15,
+        // so every bit must change, and the read of row 14 shows any write at wake-up.
         power_down(hold2_ns);
         read_row(15, "retention");
         read_row(14, "retention");
@@ -264,6 +264,9 @@ module knit_host #(
         wake_from_reset();
         for (int target = 0; target < 4; target++) write_row(target, checkerboard(target, 1'b0));
         for (int target = 0; target < 4; target++) read_row(target);
+`elsif PROGRAM_SLEEP
+        // Hold power-down under reset, where WDATA is parked as on every power-down entry
+        #(hold1_ns);
 `else
         $fatal(1, "no host program was chosen at compile time");
 `endif

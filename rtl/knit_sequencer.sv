@@ -107,7 +107,9 @@ module knit_sequencer #(
                             RWL_EN <= 1'b1;
                         end
                     end else if (SLEEP_REQ) begin
+                        // Park WBL low, because a high WBL leaks through every access device holding 0 to VSS.
                         state   <= POWER_DOWN;
+                        WDATA   <= '0;
                         SLEEP   <= 1'b1;
                         WL_HOLD <= 1'b1;
                         ASLEEP  <= 1'b1;

@@ -68,6 +68,7 @@ module sequencer_race_tb;
         check("the written word is A5A5", written_word == 16'hA5A5);
         check("power-down follows the write", write_time != 0 && asleep_time > write_time);
         check("SLEEP and WL_HOLD are high in power-down", sleep === 1'b1 && wl_hold === 1'b1);
+        check("WDATA is parked at 0 in power-down", wdata === 16'h0000);
 
         // Wake with a read held
         repeat (3) @(negedge clk);
