@@ -6,9 +6,14 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "netlist"))
 
-from gen_rail import COLUMNS, ROWS, bus, ports, wrapped  # noqa: E402
+from gen_rail import (COLUMN_PITCH, COLUMN_WIRES, COLUMNS, PIN_RUN, ROWS, SHARED_LINES, WIRE_CAP,  # noqa: E402
+                      bus, ports, wire, wrapped)
 
 IDLE_ROW = 6
+OTHERS = len(COLUMNS) - 1
+
+# Control pin loads of one column at tt, fF
+COLUMN_PIN_LOAD = {"PRE_N": 3.0, "SAE": 8.5}
 
 
 def netlist():
@@ -39,14 +44,27 @@ def netlist():
         lines.append(f"xrwl{row}_other VSS RWL{row} VSS VSS sg13_lv_nmos w=4.5u l=2u")
         lines.append(f"xwwl{row}_other VSS WWL{row} VSS VSS sg13_lv_nmos w=6u l=0.2u")
         lines.append(f"xwwlb{row}_other VSS WWLB{row} VSS VSS sg13_lv_nmos w=2.25u l=0.13u")
+
+    # Add the other columns' Metal3 once the decoder netlist leaves it to the drawn column
+    if not COLUMN_WIRES:
+        lines += ["", f"* Load the word lines with the other {OTHERS} columns' Metal3, {OTHERS * COLUMN_PITCH:g} um at {WIRE_CAP:g} fF/um"]
+        for row in ROWS:
+            for name in ("RWL", "WWL", "WWLB"):
+                lines.append(f"c{name.lower()}{row}_other {name}{row} VSS {wire(OTHERS * COLUMN_PITCH)}")
+
+    across = (len(COLUMNS) if COLUMN_WIRES else OTHERS) * COLUMN_PITCH
     lines += [
         "",
-        "* Load the shared lines as the other 15 columns and the wires do",
-        "* One column puts 3.0 fF on PRE_N and 8.5 fF on SAE at tt, and each line has 12 fF of wire.",
-        "cpre_other PRE_N VSS 57f",
-        "csae_other SAE VSS 140f",
-        "cvp1 VP1 VSS 12f",
-        "cvp2 VP2 VSS 12f",
+        "* Load the shared lines as the other columns and the wires do",
+        f"* One column puts {COLUMN_PIN_LOAD['PRE_N']:g} fF on PRE_N and {COLUMN_PIN_LOAD['SAE']:g} fF on SAE at tt.",
+        f"* Each line runs {PIN_RUN:g} um from its pin and {across:g} um across the columns at {WIRE_CAP:g} fF/um.",
+    ]
+    for net in SHARED_LINES:
+        if net in COLUMN_PIN_LOAD:
+            lines.append(f"c{net.lower()}_other {net} VSS {OTHERS * COLUMN_PIN_LOAD[net]:g}f")
+        lines.append(f"c{net.lower()}_run {net} VSS {wire(PIN_RUN)}")
+        lines.append(f"c{net.lower()}_columns {net} VSS {wire(across)}")
+    lines += [
         "",
         "* Tie the absent columns' outputs low",
         *[f"xsense{column}_tie SENSE{column} VDD VSS sg13g2_tielo" for column in COLUMNS if column],

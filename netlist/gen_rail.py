@@ -7,6 +7,27 @@ import sys
 ROWS = range(16)
 COLUMNS = range(16)
 
+SHARED_LINES = ("PRE_N", "SAE", "VP1", "VP2")
+
+# Wire loads, lengths in um
+# The kit's LibreLane RC table gives 0.169 fF/um on Metal2 and 0.183 fF/um on Metal3. Both are rounded up to
+# 0.2 fF/um, because the lines run at the least pitch with neighbours on both sides. The row height and
+# the two runs outside the columns are estimates until the array and the macro are drawn.
+WIRE_CAP = 0.2            # fF/um
+COLUMN_PITCH = 5.2
+ROW_HEIGHT = 3.6
+DECODER_RUN = 10          # line driver to column 0
+PIN_RUN = 20              # control pin to column 0
+
+# Keep the Metal3 inside the columns only while the column is a schematic. The drawn column's extracted
+# netlist carries its own word and control lines, so set this False when the column gets its layout key.
+COLUMN_WIRES = True
+
+
+def wire(length):
+    """Capacitance of length um of wire, as a netlist value in fF."""
+    return f"{WIRE_CAP * length:.4g}f"
+
 
 def bus(name, indices):
     return " ".join(f"{name}{index}" for index in indices)
@@ -47,17 +68,13 @@ def netlist(metered=False):
     ]
     for column in COLUMNS:
         lines.append(wrapped(f"xcol{column} {word_lines} PRE_N SAE WDATA{column} SENSE{column} VP1 VP2 {supply['columns']} VSS VGND knit_column"))
-    lines += [
-        "",
-        "* Load the shared lines",
-        "* Each line runs across 16 column pitches, about 60 um of Metal2 at 0.2 fF/um.",
-        "cpre PRE_N VSS 12f",
-        "csae SAE VSS 12f",
-        "cvp1 VP1 VSS 12f",
-        "cvp2 VP2 VSS 12f",
-        "",
-        f".ends {name}",
-    ]
+    lines += ["", "* Load the shared lines", f"* Each line runs {PIN_RUN:g} um from its pin to column 0 at {WIRE_CAP:g} fF/um, "
+              + (f"and {len(COLUMNS) * COLUMN_PITCH:g} um on Metal3 across the columns." if COLUMN_WIRES else "and the drawn columns carry the rest.")]
+    for net in SHARED_LINES:
+        lines.append(f"c{net.lower()}_run {net} VSS {wire(PIN_RUN)}")
+        if COLUMN_WIRES:
+            lines.append(f"c{net.lower()}_columns {net} VSS {wire(len(COLUMNS) * COLUMN_PITCH)}")
+    lines += ["", f".ends {name}"]
     return "\n".join(lines) + "\n"
 
 
