@@ -57,7 +57,8 @@ def netlist():
         "",
         "* Load the shared lines as the other columns and the wires do",
         f"* One column puts {COLUMN_PIN_LOAD['PRE_N']:g} fF on PRE_N and {COLUMN_PIN_LOAD['SAE']:g} fF on SAE at tt.",
-        f"* Each line runs {PIN_RUN:g} um from its pin and {across:g} um across the columns at {WIRE_CAP:g} fF/um.",
+        f"* Each line runs {PIN_RUN:g} um from its pin and {across:g} um across the {'' if COLUMN_WIRES else 'other '}columns"
+        f" at {WIRE_CAP:g} fF/um.",
     ]
     for net in SHARED_LINES:
         if net in COLUMN_PIN_LOAD:
