@@ -65,9 +65,9 @@ adrive [d_clk_en d_sleep_n d_wl_hold_n d_sae d_pre_n d_wwl_en d_rwl_en d_row3 d_
 .model drive_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
 
 * Buffer the sequencer outputs
-* Each cell is sized for its load: SAE carries 16 StrongARM tails, PRE_N 16 precharge drivers, and each
-* address and enable pin of the decoder about 29 um of gate. ROW, RWL_EN and WWL_EN use one cell type,
-* because the decoder's replica path assumes that they arrive together.
+* Each cell is sized for its load: SAE carries 16 StrongARM tails, PRE_N 16 precharge drivers, each address
+* pin and RWL_EN about 29 um of gate, and WWL_EN 8 um. ROW and RWL_EN use one cell type, because the
+* decoder's read replica assumes that they arrive together.
 xout_sleep SLEEP seq_sleep_n vddo 0 sg13g2_inv_2
 xout_wl_hold WL_HOLD seq_wl_hold_n vddo 0 sg13g2_inv_2
 xout_sae SAE seq_sae vddo_sae 0 sg13g2_buf_8

@@ -250,9 +250,10 @@ module knit_host #(
         wake_from_reset();
         write_row(5, 16'hFFFF);
         read_row(5);
+        // Read row 6 just before the second write, so that the write follows a read of another row
+        read_row(6, "idle");
         write_row(5, 16'h0000);
         read_row(5);
-        read_row(6, "idle");
 `elsif PROGRAM_ACTIVE
         wake_from_reset();
         for (int target = 0; target < 4; target++) begin

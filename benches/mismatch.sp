@@ -24,11 +24,18 @@ xdut ROW0 ROW1 ROW2 ROW3 RWL_EN WWL_EN PRE_N SAE WDATA0 WDATA1 WDATA2 WDATA3 WDA
 + SENSE2 SENSE3 SENSE4 SENSE5 SENSE6 SENSE7 SENSE8 SENSE9 SENSE10 SENSE11 SENSE12 SENSE13 SENSE14
 + SENSE15 vp1 vp2 vdd 0 knit_slice
 
+* Allow more Newton steps at the operating point
+* The macro starts in power-down with VGND floating, and with some mismatch samples the default 100 steps
+* end in gmin and source stepping that fail.
+.option itl1=500
+
 .tran 0.1n 100n
 .control
 set filetype=binary
 save v(clk) v(sae) v(sense0) v(xdut.xcol0.inp) v(xdut.xcol0.inn) v(xdut.xcol0.xcell5.q)
-save v(xdut.xcol0.xcell5.qb)
+save v(xdut.xcol0.xcell5.qb) v(xdut.wwlb5)
+save v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7)
+save v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
 run
 write mismatch.raw
 .endc

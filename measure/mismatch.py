@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 # Slice figures for one mismatch sample
 
+import numpy as np
+
 from measure import figures, hostlog, waves
 
 CELL = "xdut.xcol0.xcell{row}"
+ROWS = 16
 WRITE_EDGE = 2 * figures.PERIOD
 WRITE_WINDOW = 2 * figures.PERIOD
 IDLE_GROUP = "idle"
@@ -37,6 +40,25 @@ def read_splits(data, reads, vdd):
     return figures.least(ones), figures.least(zeros)
 
 
+def wwlb_lead(data, write, vdd):
+    """From WWLB of the written row falling through VDD/2 until its WWL rises through VDD/2."""
+    edge = figures.clock_edge(data, write.time + WRITE_EDGE, vdd)
+    cut = data.crossing(f"v(xdut.wwlb{write.row})", vdd / 2, edge, edge + WRITE_WINDOW, rising=False)
+    opened = data.crossing(f"v(xdut.wwl{write.row})", vdd / 2, edge, edge + WRITE_WINDOW, rising=True)
+    if cut is None or opened is None:
+        raise figures.FigureError(f"WWLB or WWL of row {write.row} did not switch on the write at {edge * 1e9:.3f} ns")
+    return opened - cut
+
+
+def other_word_lines(data, write, vdd):
+    """Highest WWL of any other row from the write's phase-1 edge to the end of its phase 4."""
+    edge = figures.clock_edge(data, write.time, vdd)
+    window = (data.time >= edge) & (data.time <= edge + 4 * figures.PERIOD)
+    if not window.any():
+        raise figures.FigureError(f"no time point in the write at {edge * 1e9:.3f} ns")
+    return max(float(np.max(data[f"v(xdut.wwl{row})"][window])) for row in range(ROWS) if row != write.row)
+
+
 def measure(argv):
     folder = figures.run_folder(argv)
     vdd = figures.supply()
@@ -52,6 +74,8 @@ def measure(argv):
 
     figures.report("read_errors", read_errors(reads))
     figures.report("write_ns", max(write_time(data, write, vdd) for write in log.writes), 1e9)
+    figures.report("wwlb_lead_ps", min(wwlb_lead(data, write, vdd) for write in log.writes), 1e12)
+    figures.report("wwl_other_max_mv", max(other_word_lines(data, write, vdd) for write in log.writes), 1e3)
 
     one, zero = read_splits(data, reads, vdd)
     figures.report("split_one_mv", one, 1e3)

@@ -20,7 +20,8 @@ SIZE = {
     "wwlb_p": 0.6, "wwlb_n": 3.0, "wwlb_foot": 20.0, "wwlb_hold": 14.0,
     "hold_p": 2.0, "hold_p_l": 0.2, "hold_n": 1.0,
     "read_drv_p": 12.0, "read_drv_n": 6.0, "read_scale": 2.0,
-    "write_drv_p": 16.0, "write_drv_n": 8.0, "write_scale": 2.5,
+    "write_buf_p": 2.0, "write_buf_n": 6.0,
+    "write_drv_p": 24.0, "write_drv_n": 6.0,
 }
 FINGER = 2.0           # widest finger, um
 
@@ -66,38 +67,46 @@ def build(s):
             out.append(nmos(f"pre_{half}{k}nb", mid, b, "VGND", s["pre_n"], "series pair, four selects"))
     out.append("")
 
-    out.append("* enable replicas")
-    out.append("* Copy the complement, predecode and select stages with their fan-out, so that each")
-    out.append("* enable rises one driver delay after the old row's select has fallen.")
-    for kind, pin in (("read", "RWL_EN"), ("write", "WWL_EN")):
-        k = s[f"{kind}_scale"]
-        r1, r2, r3 = (f"{kind}_replica{i}" for i in (1, 2, 3))
-        out.append(pmos(f"rep_{kind}_invp", r1, pin, "VDD", s["inv_p"], "as an address complement"))
-        out.append(nmos(f"rep_{kind}_invn", r1, pin, "VGND", s["inv_n"], "as an address complement"))
-        out.append(pmos(f"rep_{kind}_pinp", "VDD", pin, "VDD", 2 * s["pre_p"], "two predecode inputs, as on ROW"))
-        out.append(nmos(f"rep_{kind}_pinn", "VGND", pin, "VGND", 2 * s["pre_n"], "two predecode inputs, as on ROW"))
-        out.append("* Switch the bottom input, the slower case of a predecode.")
-        out.append(pmos(f"rep_{kind}_prepa", r2, "VDD", "VDD", s["pre_p"], "as a predecode"))
-        out.append(pmos(f"rep_{kind}_prepb", r2, r1, "VDD", s["pre_p"], "as a predecode"))
-        out.append(nmos(f"rep_{kind}_prena", r2, "VDD", f"{kind}_replica_stack", s["pre_n"], "as a predecode"))
-        out.append(nmos(f"rep_{kind}_prenb", f"{kind}_replica_stack", r1, "VGND", s["pre_n"], "as a predecode"))
-        out.append(pmos(f"rep_{kind}_pre_loadp", "VDD", r1, "VDD", s["pre_p"], "second predecode input"))
-        out.append(nmos(f"rep_{kind}_pre_loadn", "VGND", r1, "VGND", s["pre_n"], "second predecode input"))
-        out.append(f"* Scale the select {k:g} times, so that the driver loads it as a select is loaded.")
-        out.append(pmos(f"rep_{kind}_selpa", r3, r2, f"{kind}_replica_select", k * s["sel_p"], "scaled select"))
-        out.append(pmos(f"rep_{kind}_selpb", f"{kind}_replica_select", "VSS", "VDD", k * s["sel_p"], "scaled select"))
-        out.append(nmos(f"rep_{kind}_selna", r3, r2, "VGND", k * s["sel_n"], "scaled select"))
-        out.append(nmos(f"rep_{kind}_selnb", r3, "VSS", "VGND", k * s["sel_n"], "scaled select"))
-        out.append(pmos(f"rep_{kind}_sel_loadp", "VDD", r2, "VDD", (4 - k) * s["sel_p"], "rest of four select inputs"))
-        out.append(nmos(f"rep_{kind}_sel_loadn", "VGND", r2, "VGND", (4 - k) * s["sel_n"], "rest of four select inputs"))
-        load = "16 word gates and the foot" if kind == "read" else "32 word gates and two feet"
-        out.append(pmos(f"drv_{kind}p", f"{kind}_enable", r3, "VDD", s[f"{kind}_drv_p"], load))
-        out.append(nmos(f"drv_{kind}n", f"{kind}_enable", r3, "VGND", s[f"{kind}_drv_n"], "enable fall, not timed"))
+    out.append("* read enable replica")
+    out.append("* Copy the complement, predecode and select stages with their fan-out, so that RWL_EN")
+    out.append("* rises one driver delay after the old row's select has fallen.")
+    k = s["read_scale"]
+    r1, r2, r3 = (f"read_replica{i}" for i in (1, 2, 3))
+    out.append(pmos("rep_read_invp", r1, "RWL_EN", "VDD", s["inv_p"], "as an address complement"))
+    out.append(nmos("rep_read_invn", r1, "RWL_EN", "VGND", s["inv_n"], "as an address complement"))
+    out.append(pmos("rep_read_pinp", "VDD", "RWL_EN", "VDD", 2 * s["pre_p"], "two predecode inputs, as on ROW"))
+    out.append(nmos("rep_read_pinn", "VGND", "RWL_EN", "VGND", 2 * s["pre_n"], "two predecode inputs, as on ROW"))
+    out.append("* Switch the bottom input, the slower case of a predecode.")
+    out.append(pmos("rep_read_prepa", r2, "VDD", "VDD", s["pre_p"], "as a predecode"))
+    out.append(pmos("rep_read_prepb", r2, r1, "VDD", s["pre_p"], "as a predecode"))
+    out.append(nmos("rep_read_prena", r2, "VDD", "read_replica_stack", s["pre_n"], "as a predecode"))
+    out.append(nmos("rep_read_prenb", "read_replica_stack", r1, "VGND", s["pre_n"], "as a predecode"))
+    out.append(pmos("rep_read_pre_loadp", "VDD", r1, "VDD", s["pre_p"], "second predecode input"))
+    out.append(nmos("rep_read_pre_loadn", "VGND", r1, "VGND", s["pre_n"], "second predecode input"))
+    out.append(f"* Scale the select {k:g} times, so that the driver loads it as a select is loaded.")
+    out.append(pmos("rep_read_selpa", r3, r2, "read_replica_select", k * s["sel_p"], "scaled select"))
+    out.append(pmos("rep_read_selpb", "read_replica_select", "VSS", "VDD", k * s["sel_p"], "scaled select"))
+    out.append(nmos("rep_read_selna", r3, r2, "VGND", k * s["sel_n"], "scaled select"))
+    out.append(nmos("rep_read_selnb", r3, "VSS", "VGND", k * s["sel_n"], "scaled select"))
+    out.append(pmos("rep_read_sel_loadp", "VDD", r2, "VDD", (4 - k) * s["sel_p"], "rest of four select inputs"))
+    out.append(nmos("rep_read_sel_loadn", "VGND", r2, "VGND", (4 - k) * s["sel_n"], "rest of four select inputs"))
+    out.append(pmos("drv_readp", "read_enable", r3, "VDD", s["read_drv_p"], "16 word gates and the foot"))
+    out.append(nmos("drv_readn", "read_enable", r3, "VGND", s["read_drv_n"], "enable fall, not timed"))
+    out.append("")
+
+    out.append("* write enable buffer")
+    out.append("* A write registers its row two periods before WWL_EN rises, so the write enable")
+    out.append("* needs no replica of the decode path.")
+    out.append(pmos("buf_writep", "write_enable_n", "WWL_EN", "VDD", s["write_buf_p"], "enable fall, not timed"))
+    out.append(nmos("buf_writen", "write_enable_n", "WWL_EN", "VGND", s["write_buf_n"], "drives the enable driver"))
+    out.append(pmos("drv_writep", "write_enable", "write_enable_n", "VDD", s["write_drv_p"], "32 word gates and two feet"))
+    out.append(nmos("drv_writen", "write_enable", "write_enable_n", "VGND", s["write_drv_n"], "enable fall, not timed"))
     out.append("")
 
     out.append("* shared feet and headers")
     out.append("* Share the enable NMOS of the word gates and the WL_HOLD PMOS of the line drivers")
-    out.append("* among the 16 rows, because the replicas keep two rows from being enabled at once.")
+    out.append("* among the 16 rows. The read replica and the write's two periods of address setup")
+    out.append("* keep two rows from being enabled at once.")
     out.append(nmos("read_foot", "read_foot", "read_enable", "VGND", s["read_foot"], "one read gate at a time"))
     out.append(nmos("write_foot", "write_foot", "write_enable", "VGND", s["write_foot"], "one write gate at a time"))
     out.append(pmos("read_header", "read_supply", "WL_HOLD", "VDD", s["header"],
@@ -154,8 +163,8 @@ def build(s):
     for half in ("low", "high"):
         for k in range(4):
             out.append(f"C{half}{k} {half}_n{k} VSS {wire(down)}")
+    out.append(f"Cread_replica read_replica2 VSS {wire(down)}")
     for kind in ("read", "write"):
-        out.append(f"C{kind}_replica {kind}_replica2 VSS {wire(down)}")
         out.append(f"C{kind}_enable {kind}_enable VSS {wire(down)}")
     out.append("")
     out.append(".ends knit_decoder")

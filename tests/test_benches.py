@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure import active, energy, figures, march, mismatch
+from measure import active, energy, figures, march, mismatch, waves
 from tests import synthetic
 
 VDD = synthetic.VDD
@@ -44,15 +44,18 @@ def test_march_short_log_fails(tmp_path):
         march.measure(["march.py", str(tmp_path)])
 
 
-def slice_run(folder, flips=(1.2e-9, 0.9e-9), splits=(0.18, 0.16), idle=0.004, errors=0, no_flip=None):
-    """Wake-up, write 1 to row 5, read it, write 0, read it, idle read of row 6."""
+def slice_run(folder, flips=(1.2e-9, 0.9e-9), splits=(0.18, 0.16), idle=0.004, errors=0, no_flip=None,
+              leads=(0.3e-9, 0.2e-9), runts=(0.0, 0.0), drop=None):
+    """Wake-up, write 1 to row 5, read it, idle read of row 6, write 0 to row 5, read it."""
     run = synthetic.Run(stop=160e-9, step_size=10e-12)
     run.clock(20e-9, 160e-9)
     start = 20e-9 + 7 * PERIOD
-    events = [("write", 1), ("read", 1), ("write", 0), ("read", 0), ("idle", 0)]
-    lines, q, qb, inp, inn, sae = [], [], [], [], [], []
+    events = [("write", 1), ("read", 1), ("idle", 0), ("write", 0), ("read", 0)]
+    lines, q, qb, inp, inn, sae, wwl, wwlb, other = [], [], [], [], [], [], [], [], []
     flip = iter(flips)
     split = iter(splits)
+    lead = iter(leads)
+    runt = iter(runts)
     for index, (kind, bit) in enumerate(events):
         moment = start + index * 4 * PERIOD
         if kind == "write":
@@ -61,6 +64,10 @@ def slice_run(folder, flips=(1.2e-9, 0.9e-9), splits=(0.18, 0.16), idle=0.004, e
             if no_flip != bit:
                 q.append((moment + 2 * PERIOD + delay - 0.05e-9, VDD * bit))
                 qb.append((moment + 2 * PERIOD + delay, VDD * (1 - bit)))
+            opened = moment + 2 * PERIOD + 0.5e-9
+            wwlb += [(opened - next(lead), 0.0), (moment + 3 * PERIOD + 0.5e-9, VDD)]
+            wwl += [(opened, VDD), (moment + 3 * PERIOD + 0.5e-9, 0.0)]
+            other += [(moment + PERIOD, next(runt)), (moment + PERIOD + 0.3e-9, 0.0)]
         else:
             word = 0xFFFF if bit else 0
             dout = word ^ (1 if errors and kind == "read" else 0)
@@ -79,6 +86,13 @@ def slice_run(folder, flips=(1.2e-9, 0.9e-9), splits=(0.18, 0.16), idle=0.004, e
     run.levels("v(xdut.xcol0.inp)", VDD, inp)
     run.levels("v(xdut.xcol0.inn)", VDD, inn)
     run.levels("v(sae)", 0.0, sae)
+    run.levels("v(xdut.wwlb5)", VDD, wwlb)
+    run.levels("v(xdut.wwl5)", 0.0, wwl)
+    for row in range(16):
+        if row != 5:
+            run.levels(f"v(xdut.wwl{row})", 0.0, other if row == 6 else [])
+    if drop:
+        del run.signals[drop]
     run.write(folder / "mismatch.raw")
     (folder / "host.log").write_text("\n".join(lines) + "\n")
 
@@ -92,6 +106,29 @@ def test_slice_known_figures(tmp_path, capsys):
     assert found["split_one_mv"] == pytest.approx(180, abs=1)
     assert found["split_zero_mv"] == pytest.approx(160, abs=1)
     assert found["idle_split_mv"] == pytest.approx(4, abs=0.5)
+    assert found["wwlb_lead_ps"] == pytest.approx(200, abs=15)
+    assert found["wwl_other_max_mv"] == pytest.approx(0, abs=1)
+
+
+@pytest.mark.parametrize("leads", [(0.3e-9, -0.1e-9), (-0.1e-9, 0.3e-9)])
+def test_slice_shorter_lead_is_taken(tmp_path, capsys, leads):
+    slice_run(tmp_path, leads=leads)
+    mismatch.measure(["mismatch.py", str(tmp_path)])
+    assert printed(capsys)["wwlb_lead_ps"] == pytest.approx(-100, abs=15)
+
+
+@pytest.mark.parametrize("runts", [(0.05, 0.4), (0.4, 0.05)])
+def test_slice_word_line_runt_is_taken(tmp_path, capsys, runts):
+    slice_run(tmp_path, runts=runts)
+    mismatch.measure(["mismatch.py", str(tmp_path)])
+    assert printed(capsys)["wwl_other_max_mv"] == pytest.approx(400, abs=5)
+
+
+@pytest.mark.parametrize("drop", ["v(xdut.wwlb5)", "v(xdut.wwl9)"])
+def test_slice_missing_word_line_fails(tmp_path, drop):
+    slice_run(tmp_path, drop=drop)
+    with pytest.raises(waves.WaveError):
+        mismatch.measure(["mismatch.py", str(tmp_path)])
 
 
 @pytest.mark.parametrize("flips", [(0.7e-9, 1.6e-9), (1.6e-9, 0.7e-9)])
