@@ -80,7 +80,11 @@ def draw_array(layout, top):
 # Draw the periphery
 
 PERIPHERY_LAYERS = {"MIM": (36, 0), "Vmim": (129, 0)}
-BOTTOM = -20.0
+BOTTOM = -21.6
+
+# Wells and implants of the rows reach this far past both edges, as far as the kit's PMOS cells do, so that
+# the cells by the edges leave no notch in a column drawn alone and overlap alike when columns abut.
+WELL_OVERHANG = 0.16
 CUTS = {"Cont": 0.16, "Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
@@ -147,12 +151,16 @@ def draw_periphery(layout, top):
         sketch.vwire("Metal2", TRACKS[name], BOTTOM, 0.2, TRACK_WIDTH)
     draw_precharge(sketch)
     draw_drivers(sketch)
+    draw_output_latch(sketch)
+    draw_strongarm(sketch)
     draw_capacitors(sketch)
+    for name in ("VDD", "VSS", "VGND"):
+        label(sketch.layout, sketch.top, "Metal2", name, TRACKS[name], BOTTOM + 0.3)
 
 
 # Precharge gates and their driver
 def draw_precharge(sketch):
-    sketch.box("NWell", 0, -1.78, PITCH, -0.35)
+    sketch.box("NWell", -WELL_OVERHANG, -1.78, PITCH + WELL_OVERHANG, -0.35)
 
     # Matched gate pairs, turned so that both lines see the same device under their track
     for net, supply, line in (("RBL", "VP1", -1.62), ("RBLB", "VP2", -2.03)):
@@ -206,7 +214,7 @@ def draw_precharge(sketch):
 # Write driver and release delay, NMOS under the VGND rail and PMOS over the VDD rail
 def draw_drivers(sketch):
     gap = -4.65
-    sketch.box("NWell", 0, -7.0, PITCH, gap)
+    sketch.box("NWell", -WELL_OVERHANG, -7.6, PITCH + WELL_OVERHANG, gap)
 
     # Write driver
     mos(sketch, "nmos", 0.5, 0.13, 1, 0.2, -4.3)
@@ -224,7 +232,9 @@ def draw_drivers(sketch):
     sketch.poly_contact(1.52, -5.95)
     sketch.box("Metal1", 1.33, -6.08, 1.65, -5.78)
     sketch.cut("Via1", 1.505, -5.95)
-    sketch.vwire("Metal2", 1.505, BOTTOM, -5.805)
+    sketch.vwire("Metal2", 1.505, -6.75, -5.805)
+    sketch.stack(1.505, -6.39, "Metal2", "Metal4", {"Metal2": (0.2, 0.29), "Metal4": (0.2, 0.29)})
+    sketch.vwire("Metal4", 1.505, BOTTOM, -6.39)
     sketch.box("Metal1", 0.78, -4.3, 1.06, -3.8)
     sketch.stack(0.96, -4.05, "Metal1", "Metal4", {"Metal1": (0.21, 0.29), "Metal2": (0.2, 0.72)})
     sketch.hwire("Metal4", 0.81, 1.45, -4.05, 0.3)
@@ -253,7 +263,7 @@ def draw_drivers(sketch):
     sketch.box("Metal1", 4.53, -5.0, 4.78, -3.8)
     sketch.hwire("Metal1", 4.53, 5.11, gap, 0.21)
     sketch.cut("Via1", 4.96, gap)
-    sketch.vwire("Metal2", 4.96, BOTTOM, gap + 0.145)
+    sketch.vwire("Metal2", 4.96, -7.53, gap + 0.145)
 
     # PRE comes down beside its driver and crosses on Metal3 to the first stage
     sketch.centred("Metal1", 1.64, -2.0, 0.21, 0.29)
@@ -271,9 +281,211 @@ def draw_drivers(sketch):
     for x in (0.35, 1.91, 2.48, 4.10):
         sketch.vwire("Metal1", x, -6.39, -5.0, 0.16)
     sketch.cut("Via1", TRACKS["VDD"], -6.39)
-    sketch.box("Activ", 2.9, -6.75, 3.4, -6.45)
-    sketch.cut("Cont", 3.15, -6.6)
-    sketch.box("Metal1", 3.07, -6.73, 3.23, -6.39)
+    sketch.box("Activ", 2.9, -6.2, 3.4, -5.9)
+    sketch.cut("Cont", 3.15, -6.05)
+    sketch.box("Metal1", 3.07, -6.39, 3.23, -5.92)
+
+
+# Output SR latch and the latch input reset, under the VDD rail of the drivers
+def draw_output_latch(sketch):
+    sketch.box("pSD", -WELL_OVERHANG, -7.35, PITCH + WELL_OVERHANG, -6.3)
+    mos(sketch, "pmos", 0.4, 0.13, 2, 0.155, -7.15)
+    mos(sketch, "pmos", 0.4, 0.13, 2, 1.685, -7.15)
+    mos(sketch, "pmos", 0.3, 0.13, 3, 3.215, -7.05)
+    mos(sketch, "nmos", 0.6, 0.13, 4, 0.155, -9.45)
+    for x in (0.815, 2.345, 3.365, 4.895):
+        sketch.vwire("Metal1", x, -6.75, -6.39, 0.16)
+
+    # Gates of the SR latch; SENSE and RESET_N jog from the PMOS to the NMOS pitch
+    for x in (0.56, 1.07):
+        sketch.vwire("GatPoly", x, -9.63, -7.33, 0.13)
+    sketch.vwire("GatPoly", 2.09, -7.765, -7.33, 0.13)
+    sketch.hwire("GatPoly", 1.515, 2.155, -7.7, 0.13)
+    sketch.vwire("GatPoly", 1.58, -9.27, -7.635, 0.13)
+    sketch.vwire("GatPoly", 2.6, -8.365, -7.33, 0.13)
+    sketch.hwire("GatPoly", 2.025, 2.665, -8.3, 0.13)
+    sketch.vwire("GatPoly", 2.09, -9.95, -8.235, 0.13)
+    sketch.vwire("GatPoly", 0.56, -9.95, -9.27, 0.13)
+
+    # SENSE
+    sketch.vwire("Metal1", 0.305, -9.45, -7.15, 0.16)
+    sketch.vwire("Metal1", 1.325, -7.53, -7.15, 0.16)
+    sketch.box("Metal1", 0.225, -7.555, 1.405, -7.345)
+    sketch.poly_contact(1.58, -8.55, across=False)
+    sketch.box("Metal1", 0.225, -8.63, 1.66, -8.47)
+    sketch.box("Metal1", 0.815, -7.555, 1.105, -7.345)
+    sketch.cut("Via1", 0.96, -7.45)
+    sketch.vwire("Metal2", 0.96, -9.15, -7.305)
+    sketch.cut("Via2", 0.96, -9.0)
+    sketch.hwire("Metal3", 0.815, 5.105, -9.0)
+    sketch.cut("Via2", 4.96, -9.0)
+    sketch.vwire("Metal2", 4.96, BOTTOM, -8.855)
+
+    # SENSE_N
+    sketch.poly_contact(1.07, -7.95, across=False)
+    sketch.box("Metal1", 0.99, -8.03, 2.935, -7.87)
+    for x in (1.835, 2.855):
+        sketch.vwire("Metal1", x, -7.95, -7.15, 0.16)
+    sketch.vwire("Metal1", 2.345, -8.85, -7.95, 0.16)
+
+    # SET_N and RESET_N leave below the NMOS for the StrongARM latch
+    for gate, via in ((0.56, 0.96), (2.09, 2.56)):
+        sketch.poly_contact(gate, -9.8)
+        sketch.box("Metal1", gate - 0.08, -9.945, via + 0.105, -9.655)
+        sketch.cut("Via1", via, -9.8)
+    sketch.box("Metal2", 0.86, -12.3, 1.1, -9.655)
+    sketch.vwire("Metal2", 2.56, -12.77, -9.655)
+
+    # Latch input reset
+    sketch.box("GatPoly", 3.555, -7.365, 4.75, -7.22)
+    sketch.box("GatPoly", 4.75, -7.53, 5.05, -7.22)
+    sketch.cut("Cont", 4.9, -7.38)
+    sketch.box("Metal1", 4.75, -7.53, 5.065, -7.23)
+    sketch.cut("Via1", 4.96, -7.38)
+    sketch.vwire("Metal1", 3.875, -7.85, -7.05, 0.21)
+    sketch.stack(3.875, -7.75, "Metal1", "Metal4", {"Metal1": (0.21, 0.29), "Metal2": (0.2, 0.72), "Metal3": (0.29, 0.5)})
+    sketch.vwire("Metal1", 4.385, -8.305, -7.05, 0.16)
+    sketch.box("Metal1", 3.195, -8.305, 4.465, -8.095)
+    sketch.stack(3.3, -8.2, "Metal1", "Metal4", {"Metal2": (0.2, 0.72), "Metal3": (0.29, 0.5)})
+
+    # INP and INN on Metal4 from the top plates past the reset to the input pair
+    sketch.vwire("Metal4", 2.16, -7.65, -5.62)
+    sketch.hwire("Metal4", 2.06, 3.975, -7.55)
+    sketch.vwire("Metal4", 3.875, -16.56, -7.55)
+    sketch.hwire("Metal4", 3.475, 3.975, -16.56, 0.21)
+    sketch.hwire("Metal4", 3.0, 3.4, -8.2)
+    sketch.vwire("Metal4", 3.1, -16.96, -8.2)
+    sketch.hwire("Metal4", 2.06, 3.2, -12.07)
+
+    # VSS rail with the substrate ties
+    sketch.vwire("Metal1", 1.325, -10.27, -9.45, 0.16)
+    sketch.box("pSD", 0.155, -10.5, PITCH - 0.155, -10.04)
+    sketch.box("Activ", 0.185, -10.42, PITCH - 0.185, -10.12)
+    for index in range(9):
+        sketch.cut("Cont", 0.5 + 0.525 * index, -10.27)
+    sketch.hwire("Metal1", 0, PITCH, -10.27, 0.26)
+    sketch.cut("Via1", TRACKS["VSS"], -10.27)
+
+
+# StrongARM latch
+def draw_strongarm(sketch):
+    sketch.box("NWell", -WELL_OVERHANG, -12.4, PITCH + WELL_OVERHANG, -10.66)
+    sketch.hwire("Metal1", 0, PITCH, -11.05, 0.26)
+    sketch.cut("Via1", TRACKS["VDD"], -11.05)
+    sketch.box("Activ", 2.35, -11.2, 2.85, -10.9)
+    sketch.cut("Cont", 2.6, -11.05)
+
+    # Output resets and the cross-coupled PMOS
+    mos(sketch, "pmos", 0.3, 0.13, 2, 0.41, -11.85)
+    mos(sketch, "pmos", 0.4, 0.13, 2, 1.94, -11.95)
+    mos(sketch, "pmos", 0.3, 0.13, 2, 3.47, -11.85)
+    for x in (1.07, 2.6, 4.13):
+        sketch.vwire("Metal1", x, -11.55, -11.05, 0.16)
+
+    # Cross-coupled NMOS
+    mos(sketch, "nmos", 0.8, 0.13, 1, 1.43, -14.4)
+    mos(sketch, "nmos", 0.8, 0.13, 1, 2.96, -14.4)
+    sketch.vwire("Metal1", 1.58, -12.255, -11.85, 0.16)
+    sketch.box("Metal1", 0.855, -12.255, 2.17, -12.045)
+    sketch.cut("Via1", 1.0, -12.15)
+    sketch.vwire("Metal1", 2.09, -13.6, -11.95, 0.16)
+    sketch.vwire("Metal1", 3.62, -12.23, -11.85, 0.16)
+    sketch.hwire("Metal1", 3.03, 3.7, -12.15, 0.16)
+    sketch.vwire("Metal1", 3.11, -13.6, -11.95, 0.16)
+    sketch.vwire("GatPoly", 2.345, -13.515, -12.13, 0.13)
+    sketch.hwire("GatPoly", 1.77, 2.41, -13.45, 0.13)
+    sketch.vwire("GatPoly", 2.855, -13.515, -12.13, 0.13)
+    sketch.hwire("GatPoly", 2.79, 3.43, -13.45, 0.13)
+    sketch.box("GatPoly", 2.3, -12.77, 2.6, -12.47)
+    sketch.cut("Cont", 2.45, -12.62)
+    sketch.box("Metal1", 2.37, -12.725, 3.19, -12.515)
+    sketch.box("Metal1", 2.37, -12.75, 2.53, -12.49)
+    sketch.cut("Via1", 2.56, -12.62)
+    sketch.box("GatPoly", 2.6, -13.25, 2.9, -12.95)
+    sketch.cut("Cont", 2.75, -13.1)
+    sketch.box("Metal1", 2.01, -13.18, 2.83, -13.02)
+    sketch.box("Metal1", 2.67, -13.23, 2.83, -12.97)
+
+    # SAE on Metal3, down to both reset pairs and on Metal2 to the tail
+    sketch.hwire("Metal3", 0, PITCH, -12.62)
+    label(sketch.layout, sketch.top, "Metal3", "SAE", 0.2, -12.62)
+    for first, second, pad in ((0.815, 1.325, 1.54), (3.875, 4.385, 4.04)):
+        sketch.box("GatPoly", first - 0.065, -12.1, second + 0.065, -11.97)
+        stem = second if pad < 2.6 else pad
+        sketch.vwire("GatPoly", stem, -12.62, -12.03, 0.13)
+        sketch.centred("GatPoly", pad, -12.62, 0.3, 0.3)
+        sketch.box("GatPoly", min(stem, pad), -12.685, max(stem, pad), -12.555)
+        sketch.cut("Cont", pad, -12.62)
+        sketch.stack(pad, -12.62, "Metal1", "Metal3", {"Metal1": (0.29, 0.32), "Metal2": (0.2, 0.72), "Metal3": (0.29, 0.2)})
+    sketch.vwire("Metal2", 4.04, -21.0, -12.62)
+
+    # DP and DN from the resets and the cross-coupled pair
+    sketch.vwire("Metal1", 0.56, -18.88, -11.85, 0.16)
+    sketch.vwire("Metal1", 4.64, -14.91, -11.85, 0.16)
+    sketch.vwire("Metal1", 1.58, -14.91, -14.4, 0.16)
+    sketch.vwire("Metal1", 3.62, -14.91, -14.4, 0.16)
+    sketch.hwire("Metal1", 0.48, 2.0, -14.91, 0.16)
+    sketch.hwire("Metal1", 3.2, 4.72, -14.91, 0.16)
+
+    # Input pair, two rows in common centroid, each with a dummy at both ends
+    mos(sketch, "nmos", 0.9, 0.3, 4, 1.09, -16.05)
+    mos(sketch, "nmos", 0.9, 0.3, 4, 1.77, -18.15)
+    for x in (1.24, 1.92, 3.28, 3.96):
+        sketch.vwire("Metal1", x, -15.15, -14.91, 0.16)
+    for x in (1.58, 3.62):
+        sketch.box("GatPoly", x - 0.15, -15.06, x + 0.15, -14.76)
+        sketch.cut("Cont", x, -14.91)
+    sketch.box("Metal1", 2.495, -15.75, 2.705, -15.45)
+    sketch.cut("Via1", 2.6, -15.6)
+    sketch.vwire("Metal2", 2.6, -19.995, -15.455)
+    sketch.box("Metal1", 3.175, -17.85, 3.385, -17.55)
+    sketch.cut("Via1", 3.28, -17.7)
+    sketch.hwire("Metal2", 2.5, 3.43, -17.7)
+    sketch.box("GatPoly", 2.11, -16.71, 2.41, -16.05)
+    sketch.box("GatPoly", 3.47, -17.25, 3.77, -16.41)
+    sketch.box("GatPoly", 2.79, -17.25, 3.09, -16.05)
+    for x in (2.26, 3.62):
+        sketch.cut("Cont", x, -16.56)
+    sketch.box("Metal1", 2.13, -16.64, 3.765, -16.48)
+    sketch.stack(3.62, -16.56, "Metal1", "Metal4", {"Metal2": (0.2, 0.72), "Metal3": (0.29, 0.5)})
+    sketch.cut("Cont", 2.94, -16.96)
+    sketch.box("Metal1", 2.81, -17.065, 3.245, -16.855)
+    sketch.stack(3.1, -16.96, "Metal1", "Metal4", {"Metal2": (0.2, 0.72), "Metal3": (0.29, 0.5)})
+    for x in (2.26, 4.3):
+        sketch.box("GatPoly", x - 0.15, -18.52, x + 0.15, -18.15)
+        sketch.cut("Cont", x, -18.37)
+    for x in (1.92, 2.6, 3.96, 4.64):
+        sketch.vwire("Metal1", x, -18.37, -18.15, 0.16)
+    sketch.hwire("Metal1", 0.855, 2.68, -18.37, 0.21)
+    sketch.hwire("Metal1", 3.88, 4.72, -18.37, 0.16)
+
+    # DN crosses on Metal3, DP under the second row
+    sketch.stack(1.0, -18.37, "Metal1", "Metal3", {"Metal2": (0.2, 0.72), "Metal3": (0.2, 0.29)})
+    sketch.vwire("Metal3", 1.0, -18.37, -14.91)
+    sketch.hwire("Metal3", 0.9, 3.5, -14.91)
+    sketch.stack(3.4, -14.91, "Metal1", "Metal3", {"Metal1": (0.29, 0.21), "Metal2": (0.2, 0.72), "Metal3": (0.2, 0.29)})
+    sketch.hwire("Metal1", 0.48, 4.38, -18.8, 0.16)
+    sketch.vwire("Metal1", 4.3, -18.8, -18.37, 0.16)
+
+    # Tail
+    mos(sketch, "nmos", 1.5, 0.13, 2, 1.94, -20.6)
+    sketch.box("Metal1", 2.495, -20.0, 2.705, -19.7)
+    sketch.cut("Via1", 2.6, -19.85)
+    sketch.box("GatPoly", 2.28, -20.85, 4.19, -20.72)
+    sketch.centred("GatPoly", 4.04, -20.85, 0.3, 0.3)
+    sketch.cut("Cont", 4.04, -20.85)
+    sketch.centred("Metal1", 4.04, -20.85, 0.45, 0.21)
+    sketch.cut("Via1", 4.04, -20.85)
+    for x in (2.09, 3.11):
+        sketch.vwire("Metal1", x, -21.27, -20.6, 0.16)
+    sketch.hwire("Metal1", 0, PITCH, -21.27, 0.26)
+    sketch.cut("Via1", TRACKS["VGND"], -21.27)
+
+    # Pins at the bottom edge
+    sketch.stack(1.505, -20.9, "Metal2", "Metal4", {"Metal2": (0.2, 0.29), "Metal4": (0.2, 0.29)})
+    sketch.vwire("Metal2", 1.505, BOTTOM, -20.9)
+    label(sketch.layout, sketch.top, "Metal2", "WDATA", 1.505, BOTTOM + 0.1)
+    label(sketch.layout, sketch.top, "Metal2", "SENSE", 4.96, BOTTOM + 0.1)
 
 
 # Coupling capacitors, stacked and alike, each with its top plate brought out below it
