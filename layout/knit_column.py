@@ -79,7 +79,6 @@ def draw_array(layout, top):
 
 # Draw the periphery
 
-PERIPHERY_LAYERS = {"MIM": (36, 0), "Vmim": (129, 0)}
 BOTTOM = -21.6
 
 # Wells and implants of the rows reach this far past both edges, as far as the kit's PMOS cells do, so that
@@ -145,10 +144,10 @@ def mos(sketch, kind, finger, length, fingers, x, y, angle=0):
 
 def draw_periphery(layout, top):
     sketch = Sketch(layout, top)
-    for name, layer in PERIPHERY_LAYERS.items():
-        LAYERS.setdefault(name, layer)
-    for name in ("VDD", "VSS", "VGND"):
+    for name, y in (("VDD", -5.4), ("VSS", -10.27), ("VGND", -19.6)):
         sketch.vwire("Metal2", TRACKS[name], BOTTOM, 0.2, TRACK_WIDTH)
+        sketch.hwire("Metal3", 0, PITCH, y)
+        sketch.cut("Via2", TRACKS[name], y)
     draw_precharge(sketch)
     draw_drivers(sketch)
     draw_output_latch(sketch)
@@ -273,6 +272,11 @@ def draw_drivers(sketch):
     sketch.hwire("Metal3", 1.495, 2.745, -3.6)
     sketch.cut("Via2", 2.6, -3.6)
     sketch.vwire("Metal2", 2.6, gap - 0.145, -3.45)
+
+    # Carry the implant of the last PMOS over the edge onto the first one of the next column, closing the gap
+    # that the two kit cells leave between them
+    sketch.box("pSD", 4.9, -5.6, PITCH + WELL_OVERHANG, -4.7)
+    sketch.box("pSD", -WELL_OVERHANG, -5.6, 0.05, -4.7)
 
     # Supplies
     for x in (0.35, 1.91, 2.45, 4.13):
