@@ -233,7 +233,7 @@ def draw_drivers(sketch):
     sketch.cut("Via1", 1.505, -5.95)
     sketch.vwire("Metal2", 1.505, -6.75, -5.805)
     sketch.stack(1.505, -6.39, "Metal2", "Metal4", {"Metal2": (0.2, 0.29), "Metal4": (0.2, 0.29)})
-    sketch.vwire("Metal4", 1.505, BOTTOM, -6.39)
+    sketch.vwire("Metal4", 1.505, -21.145, -6.39)
     sketch.box("Metal1", 0.78, -4.3, 1.06, -3.8)
     sketch.stack(0.96, -4.05, "Metal1", "Metal4", {"Metal1": (0.21, 0.29), "Metal2": (0.2, 0.72)})
     sketch.hwire("Metal4", 0.81, 1.45, -4.05, 0.3)
@@ -354,9 +354,10 @@ def draw_output_latch(sketch):
 
     # INP and INN on Metal4 from the top plates past the reset to the input pair
     sketch.vwire("Metal4", 2.16, -7.65, -5.62)
-    sketch.hwire("Metal4", 2.06, 3.975, -7.55)
-    sketch.vwire("Metal4", 3.875, -16.56, -7.55)
-    sketch.hwire("Metal4", 3.475, 3.975, -16.56, 0.21)
+    sketch.hwire("Metal4", 2.06, 4.6, -7.55)
+    sketch.vwire("Metal4", 3.875, -7.75, -7.55)
+    sketch.vwire("Metal4", 4.5, -16.56, -7.55)
+    sketch.hwire("Metal4", 3.475, 4.6, -16.56, 0.21)
     sketch.hwire("Metal4", 3.0, 3.4, -8.2)
     sketch.vwire("Metal4", 3.1, -16.96, -8.2)
     sketch.hwire("Metal4", 2.06, 3.2, -12.07)
@@ -486,9 +487,10 @@ def draw_strongarm(sketch):
     sketch.cut("Via1", TRACKS["VGND"], -21.27)
 
     # Pins at the bottom edge
-    sketch.stack(1.505, -20.9, "Metal2", "Metal4", {"Metal2": (0.2, 0.29), "Metal4": (0.2, 0.29)})
-    sketch.vwire("Metal2", 1.505, BOTTOM, -20.9)
-    label(sketch.layout, sketch.top, "Metal2", "WDATA", 1.505, BOTTOM + 0.1)
+    sketch.hwire("Metal4", 0.9, 1.605, -21.0, 0.29)
+    sketch.stack(1.0, -21.0, "Metal2", "Metal4", {"Metal2": (0.2, 0.29), "Metal4": (0.2, 0.29)})
+    sketch.vwire("Metal2", 1.0, BOTTOM, -21.0)
+    label(sketch.layout, sketch.top, "Metal2", "WDATA", 1.0, BOTTOM + 0.1)
     label(sketch.layout, sketch.top, "Metal2", "SENSE", 4.96, BOTTOM + 0.1)
 
 
