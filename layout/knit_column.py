@@ -321,7 +321,8 @@ def draw_output_latch(sketch):
     sketch.cut("Via1", 0.96, -7.45)
     sketch.vwire("Metal2", 0.96, -9.15, -7.305)
     sketch.cut("Via2", 0.96, -9.0)
-    sketch.hwire("Metal3", 0.815, 5.105, -9.0)
+    sketch.hwire("Metal3", 0.815, 5.095, -9.0)
+    sketch.box("Metal3", 4.82, -9.145, 5.095, -8.855)
     sketch.cut("Via2", 4.96, -9.0)
     sketch.vwire("Metal2", 4.96, BOTTOM, -8.855)
 
