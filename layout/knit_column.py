@@ -79,11 +79,14 @@ def draw_array(layout, top):
 
 # Draw the periphery
 
+# Bottom edge of the periphery, um
 BOTTOM = -21.6
 
 # Wells and implants of the rows reach this far past both edges, as far as the kit's PMOS cells do, so that
 # the cells by the edges leave no notch in a column drawn alone and overlap alike when columns abut.
 WELL_OVERHANG = 0.16
+
+# Cut sizes and the metal stack
 CUTS = {"Cont": 0.16, "Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
@@ -129,30 +132,32 @@ class Sketch:
 
 
 def mos(sketch, kind, finger, length, fingers, x, y, angle=0):
-    """A kit transistor; (x, y) is the origin of its PCell, the lower left of Activ when not turned."""
+    """A kit transistor of fingers gates, each finger um wide; (x, y) is the origin of its PCell.
+
+    Unturned, the origin is the lower left corner of Activ, the contact columns sit 0.15 um in from the
+    ends and repeat every 0.38 um plus the length (0.44 um for fingers under 0.3 um), and the gates
+    reach 0.18 um past Activ. Turned by 270 degrees, the first contact column is the top one.
+    """
     cell = device(sketch.layout, kind, w=f"{finger * fingers:.3f}u", l=f"{length:.3f}u", ng=str(fingers))
     place(sketch.top, cell, x, y, angle=angle)
-    pitch = (0.44 if finger < 0.3 else 0.38) + length
-    first = 0.37 if finger < 0.3 else 0.34
-    height = max(finger, 0.3)
-    contacts = [0.15 + index * pitch for index in range(fingers + 1)]
-    gates = [first + length / 2 + index * pitch for index in range(fingers)]
-    if angle == 270:
-        return ([(x + height / 2, y - along) for along in contacts], [(x + height / 2, y - along) for along in gates])
-    return ([(x + along, y + height / 2) for along in contacts], [(x + along, y + height / 2) for along in gates])
 
 
 def draw_periphery(layout, top):
     sketch = Sketch(layout, top)
+
+    # Run the supply tracks down the whole periphery and join each to its Metal3 line
     for name, y in (("VDD", -5.4), ("VSS", -10.27), ("VGND", -19.6)):
         sketch.vwire("Metal2", TRACKS[name], BOTTOM, 0.2, TRACK_WIDTH)
         sketch.hwire("Metal3", 0, PITCH, y)
         sketch.cut("Via2", TRACKS[name], y)
+
     draw_precharge(sketch)
     draw_drivers(sketch)
     draw_output_latch(sketch)
     draw_strongarm(sketch)
     draw_capacitors(sketch)
+
+    # Label the supplies at the bottom edge
     for name in ("VDD", "VSS", "VGND"):
         label(sketch.layout, sketch.top, "Metal2", name, TRACKS[name], BOTTOM + 0.3)
 
@@ -161,13 +166,15 @@ def draw_periphery(layout, top):
 def draw_precharge(sketch):
     sketch.box("NWell", -WELL_OVERHANG, -1.78, PITCH + WELL_OVERHANG, -0.35)
 
-    # Matched gate pairs, turned so that both lines see the same device under their track
-    for net, supply, line in (("RBL", "VP1", -1.62), ("RBLB", "VP2", -2.03)):
+    # Place the matched gate pairs, turned so that each line sees the same pair under its own track
+    for net, line in (("RBL", -1.62), ("RBLB", -2.03)):
         centre = TRACKS[net]
         mos(sketch, "pmos", 0.5, 0.13, 1, centre - 0.25, -0.66, angle=270)
         mos(sketch, "nmos", 0.5, 0.13, 1, centre - 0.25, -2.2, angle=270)
         sketch.vwire("Metal1", centre, -2.35, -1.32, 0.21)
         sketch.stack(centre, line, "Metal1", "Metal3", {"Metal1": (0.21, 0.29), "Metal3": (0.29, 0.2)})
+
+        # End the track on the PMOS and carry the line on Metal4 past the NMOS to the capacitors
         sketch.vwire("Metal2", centre, -0.91, 0.2, TRACK_WIDTH)
         sketch.centred("Metal1", centre, -0.81, 0.29, 0.21)
         sketch.cut("Via1", centre, -0.81)
@@ -175,11 +182,13 @@ def draw_precharge(sketch):
         sketch.vwire("Metal1", centre, -3.0, -2.8, 0.21)
         sketch.stack(centre, -2.95, "Metal1", "Metal4", {"Metal2": (0.3, 0.5), "Metal3": (0.5, 0.3), "Metal4": (0.3, 0.21)})
         sketch.vwire("Metal4", centre, -7.2, -0.81, TRACK_WIDTH)
+
+    # Run VP1, VP2 and PRE_N across the column
     for name, y in (("VP1", -1.62), ("VP2", -2.03), ("PRE_N", -2.44)):
         sketch.hwire("Metal3", 0, PITCH, y)
         label(sketch.layout, sketch.top, "Metal3", name, 0.2, y)
 
-    # PRE driver
+    # Draw the PRE driver, whose input poly also gates the PMOS pair
     mos(sketch, "pmos", 0.6, 0.13, 1, 1.0, -1.4)
     mos(sketch, "nmos", 0.3, 0.13, 1, 1.0, -2.755)
     sketch.box("GatPoly", 1.34, -2.3, 1.47, -1.55)
@@ -195,7 +204,8 @@ def draw_precharge(sketch):
     sketch.hwire("Metal1", 1.58, 2.47, -2.605, 0.16)
     sketch.vwire("Metal1", 1.66, -2.755, -1.4, 0.16)
 
-    # Supplies of the driver and the well tie
+    # Tie the driver and the well to their supplies. The well ties are drawn from their layers, because
+    # the kit's ntap1 cell adds nBuLay, which must keep 1 um from unrelated N+ Activ (NBL.e).
     sketch.vwire("Metal1", 1.15, -3.3, -2.755, 0.16)
     sketch.hwire("Metal1", 0, PITCH, -3.43, 0.26)
     sketch.cut("Via1", TRACKS["VGND"], -3.43)
@@ -205,7 +215,7 @@ def draw_precharge(sketch):
     sketch.cut("Cont", 0.5, -1.1)
     sketch.centred("Metal1", 0.5, -1.1, 0.21, 0.29)
 
-    # WBL leaves its track for Metal4 here
+    # Take WBL from its track onto Metal4
     sketch.vwire("Metal2", TRACKS["WBL"], -0.91, 0.2, TRACK_WIDTH)
     sketch.stack(TRACKS["WBL"], -0.81, "Metal2", "Metal4", {"Metal2": (0.3, 0.21)})
 
@@ -215,7 +225,7 @@ def draw_drivers(sketch):
     gap = -4.65
     sketch.box("NWell", -WELL_OVERHANG, -7.6, PITCH + WELL_OVERHANG, gap)
 
-    # Write driver
+    # Draw the write driver
     mos(sketch, "nmos", 0.5, 0.13, 1, 0.2, -4.3)
     mos(sketch, "pmos", 1.0, 0.13, 1, 0.2, -6.0)
     mos(sketch, "nmos", 0.3, 0.13, 1, 1.25, -4.1)
@@ -239,7 +249,7 @@ def draw_drivers(sketch):
     sketch.hwire("Metal4", 0.81, 1.45, -4.05, 0.3)
     sketch.vwire("Metal4", TRACKS["WBL"], -4.2, -0.81, TRACK_WIDTH)
 
-    # Release delay
+    # Draw the release delay
     mos(sketch, "nmos", 0.15, 0.13, 1, 2.3, -4.1)
     mos(sketch, "pmos", 0.3, 0.13, 1, 2.33, -5.3)
     mos(sketch, "nmos", 0.15, 0.13, 2, 3.41, -4.1)
@@ -264,7 +274,7 @@ def draw_drivers(sketch):
     sketch.cut("Via1", 4.96, gap)
     sketch.vwire("Metal2", 4.96, -7.53, gap + 0.145)
 
-    # PRE comes down beside its driver and crosses on Metal3 to the first stage
+    # Bring PRE down beside its driver and across on Metal3 to the first stage
     sketch.centred("Metal1", 1.64, -2.0, 0.21, 0.29)
     sketch.cut("Via1", 1.64, -2.0)
     sketch.vwire("Metal2", 1.64, -3.75, -2.0 + 0.145)
@@ -278,7 +288,7 @@ def draw_drivers(sketch):
     sketch.box("pSD", 4.9, -5.6, PITCH + WELL_OVERHANG, -4.7)
     sketch.box("pSD", -WELL_OVERHANG, -5.6, 0.05, -4.7)
 
-    # Supplies
+    # Tie the sources to the rails
     for x in (0.35, 1.91, 2.45, 4.13):
         sketch.vwire("Metal1", x, -3.9, -3.4, 0.16)
     sketch.hwire("Metal1", 0, PITCH, -6.39, 0.26)
@@ -300,7 +310,7 @@ def draw_output_latch(sketch):
     for x in (0.815, 2.345, 3.365, 4.895):
         sketch.vwire("Metal1", x, -6.75, -6.39, 0.16)
 
-    # Gates of the SR latch; SENSE and RESET_N jog from the PMOS to the NMOS pitch
+    # Join the SR latch gates; SENSE and RESET_N jog from the PMOS to the NMOS pitch
     for x in (0.56, 1.07):
         sketch.vwire("GatPoly", x, -9.63, -7.33, 0.13)
     sketch.vwire("GatPoly", 2.09, -7.765, -7.33, 0.13)
@@ -311,7 +321,7 @@ def draw_output_latch(sketch):
     sketch.vwire("GatPoly", 2.09, -9.95, -8.235, 0.13)
     sketch.vwire("GatPoly", 0.56, -9.95, -9.27, 0.13)
 
-    # SENSE
+    # Route SENSE over to the right edge channel
     sketch.vwire("Metal1", 0.305, -9.45, -7.15, 0.16)
     sketch.vwire("Metal1", 1.325, -7.53, -7.15, 0.16)
     sketch.box("Metal1", 0.225, -7.555, 1.405, -7.345)
@@ -326,14 +336,14 @@ def draw_output_latch(sketch):
     sketch.cut("Via2", 4.96, -9.0)
     sketch.vwire("Metal2", 4.96, BOTTOM, -8.855)
 
-    # SENSE_N
+    # Route SENSE_N
     sketch.poly_contact(1.07, -7.95, across=False)
     sketch.box("Metal1", 0.99, -8.03, 2.935, -7.87)
     for x in (1.835, 2.855):
         sketch.vwire("Metal1", x, -7.95, -7.15, 0.16)
     sketch.vwire("Metal1", 2.345, -8.85, -7.95, 0.16)
 
-    # SET_N and RESET_N leave below the NMOS for the StrongARM latch
+    # Take SET_N and RESET_N from below the NMOS down to the StrongARM latch
     for gate, via in ((0.56, 0.96), (2.09, 2.56)):
         sketch.poly_contact(gate, -9.8)
         sketch.box("Metal1", gate - 0.08, -9.945, via + 0.105, -9.655)
@@ -341,7 +351,7 @@ def draw_output_latch(sketch):
     sketch.box("Metal2", 0.86, -12.3, 1.1, -9.655)
     sketch.vwire("Metal2", 2.56, -12.77, -9.655)
 
-    # Latch input reset
+    # Draw the latch input reset
     sketch.box("GatPoly", 3.555, -7.365, 4.75, -7.22)
     sketch.box("GatPoly", 4.75, -7.53, 5.05, -7.22)
     sketch.cut("Cont", 4.9, -7.38)
@@ -353,7 +363,7 @@ def draw_output_latch(sketch):
     sketch.box("Metal1", 3.195, -8.305, 4.465, -8.095)
     sketch.stack(3.3, -8.2, "Metal1", "Metal4", {"Metal2": (0.2, 0.72), "Metal3": (0.29, 0.5)})
 
-    # INP and INN on Metal4 from the top plates past the reset to the input pair
+    # Run INP and INN on Metal4 from the top plates past the reset to the input pair
     sketch.vwire("Metal4", 2.16, -7.65, -5.62)
     sketch.hwire("Metal4", 2.06, 4.6, -7.55)
     sketch.vwire("Metal4", 3.875, -7.75, -7.55)
@@ -363,7 +373,7 @@ def draw_output_latch(sketch):
     sketch.vwire("Metal4", 3.1, -16.96, -8.2)
     sketch.hwire("Metal4", 2.06, 3.2, -12.07)
 
-    # VSS rail with the substrate ties
+    # Draw the VSS rail over a row of substrate ties
     sketch.vwire("Metal1", 1.325, -10.27, -9.45, 0.16)
     sketch.box("pSD", 0.155, -10.5, PITCH - 0.155, -10.04)
     sketch.box("Activ", 0.185, -10.42, PITCH - 0.185, -10.12)
@@ -381,14 +391,14 @@ def draw_strongarm(sketch):
     sketch.box("Activ", 2.35, -11.2, 2.85, -10.9)
     sketch.cut("Cont", 2.6, -11.05)
 
-    # Output resets and the cross-coupled PMOS
+    # Place the output resets and the cross-coupled PMOS under their own VDD rail
     mos(sketch, "pmos", 0.3, 0.13, 2, 0.41, -11.85)
     mos(sketch, "pmos", 0.4, 0.13, 2, 1.94, -11.95)
     mos(sketch, "pmos", 0.3, 0.13, 2, 3.47, -11.85)
     for x in (1.07, 2.6, 4.13):
         sketch.vwire("Metal1", x, -11.55, -11.05, 0.16)
 
-    # Cross-coupled NMOS
+    # Place and cross the coupled NMOS
     mos(sketch, "nmos", 0.8, 0.13, 1, 1.43, -14.4)
     mos(sketch, "nmos", 0.8, 0.13, 1, 2.96, -14.4)
     sketch.vwire("Metal1", 1.58, -12.255, -11.85, 0.16)
@@ -412,7 +422,7 @@ def draw_strongarm(sketch):
     sketch.box("Metal1", 2.01, -13.18, 2.83, -13.02)
     sketch.box("Metal1", 2.67, -13.23, 2.83, -12.97)
 
-    # SAE on Metal3, down to both reset pairs and on Metal2 to the tail
+    # Drop SAE from Metal3 to both reset pairs, and on Metal2 to the tail
     sketch.hwire("Metal3", 0, PITCH, -12.62)
     label(sketch.layout, sketch.top, "Metal3", "SAE", 0.2, -12.62)
     for first, second, pad in ((0.815, 1.325, 1.54), (3.875, 4.385, 4.04)):
@@ -425,7 +435,7 @@ def draw_strongarm(sketch):
         sketch.stack(pad, -12.62, "Metal1", "Metal3", {"Metal1": (0.29, 0.32), "Metal2": (0.2, 0.72), "Metal3": (0.29, 0.2)})
     sketch.vwire("Metal2", 4.04, -21.0, -12.62)
 
-    # DP and DN from the resets and the cross-coupled pair
+    # Collect DP and DN from the resets and the coupled pair
     sketch.vwire("Metal1", 0.56, -18.88, -11.85, 0.16)
     sketch.vwire("Metal1", 4.64, -14.91, -11.85, 0.16)
     sketch.vwire("Metal1", 1.58, -14.91, -14.4, 0.16)
@@ -433,7 +443,7 @@ def draw_strongarm(sketch):
     sketch.hwire("Metal1", 0.48, 2.0, -14.91, 0.16)
     sketch.hwire("Metal1", 3.2, 4.72, -14.91, 0.16)
 
-    # Input pair, two rows in common centroid, each with a dummy at both ends
+    # Place the input pair as two rows in common centroid, each row with a shorted dummy at both ends
     mos(sketch, "nmos", 0.9, 0.3, 4, 1.09, -16.05)
     mos(sketch, "nmos", 0.9, 0.3, 4, 1.77, -18.15)
     for x in (1.24, 1.92, 3.28, 3.96):
@@ -465,7 +475,7 @@ def draw_strongarm(sketch):
     sketch.hwire("Metal1", 0.855, 2.68, -18.37, 0.21)
     sketch.hwire("Metal1", 3.88, 4.72, -18.37, 0.16)
 
-    # DN crosses on Metal3, DP under the second row
+    # Cross DN on Metal3 and DP under the second row
     sketch.stack(1.0, -18.37, "Metal1", "Metal3", {"Metal2": (0.2, 0.72), "Metal3": (0.2, 0.29)})
     sketch.vwire("Metal3", 1.0, -18.37, -14.91)
     sketch.hwire("Metal3", 0.9, 3.5, -14.91)
@@ -473,7 +483,7 @@ def draw_strongarm(sketch):
     sketch.hwire("Metal1", 0.48, 4.38, -18.8, 0.16)
     sketch.vwire("Metal1", 4.3, -18.8, -18.37, 0.16)
 
-    # Tail
+    # Draw the tail
     mos(sketch, "nmos", 1.5, 0.13, 2, 1.94, -20.6)
     sketch.box("Metal1", 2.495, -20.0, 2.705, -19.7)
     sketch.cut("Via1", 2.6, -19.85)
@@ -487,7 +497,7 @@ def draw_strongarm(sketch):
     sketch.hwire("Metal1", 0, PITCH, -21.27, 0.26)
     sketch.cut("Via1", TRACKS["VGND"], -21.27)
 
-    # Pins at the bottom edge
+    # Bring WDATA and SENSE out at the bottom edge
     sketch.hwire("Metal4", 0.9, 1.605, -21.0, 0.29)
     sketch.stack(1.0, -21.0, "Metal2", "Metal4", {"Metal2": (0.2, 0.29), "Metal4": (0.2, 0.29)})
     sketch.vwire("Metal2", 1.0, BOTTOM, -21.0)
@@ -495,9 +505,11 @@ def draw_strongarm(sketch):
     label(sketch.layout, sketch.top, "Metal2", "SENSE", 4.96, BOTTOM + 0.1)
 
 
-# Coupling capacitors, stacked and alike, each with its top plate brought out below it
+# Coupling capacitors
 def draw_capacitors(sketch):
-    for index, (bottom, top_plate) in enumerate((("RBL", "INP"), ("RBLB", "INN"))):
+    # Stack both alike, each with its top plate brought out below it to a Metal5 island.
+    # The 6.45 um pitch keeps the upper island's TopMetal1 1.64 um from the lower top plate.
+    for index in range(2):
         roof = -0.9 - 6.45 * index
         cell = device(sketch.layout, "cmim", w="3.6u", l="3.6u")
         place(sketch.top, cell, 0.8, roof - 3.6)
@@ -507,6 +519,8 @@ def draw_capacitors(sketch):
         sketch.cut("TopVia1", 2.16, island)
         sketch.cut("Via4", 2.16, island)
         sketch.centred("Metal4", 2.16, island, 0.29, 0.21)
+
+    # Tie the lower bottom plate to RBLB; the upper one sits on the RBL via stack of the precharge gates
     sketch.cut("Via4", TRACKS["RBLB"], -7.0)
 
 
