@@ -80,7 +80,7 @@ def draw_array(layout, top):
 # Draw the periphery
 
 # Bottom edge of the periphery, um
-BOTTOM = -20.81
+BOTTOM = -20.405
 
 # Wells and implants of the rows reach this far past both edges, as far as the kit's PMOS cells do, so that
 # the cells by the edges leave no notch in a column drawn alone and overlap alike when columns abut.
@@ -243,7 +243,7 @@ def draw_drivers(sketch):
     sketch.cut("Via1", 1.505, -5.95)
     sketch.vwire("Metal2", 1.505, -6.75, -5.805)
     sketch.stack(1.505, -6.39, "Metal2", "Metal4", {"Metal2": (0.2, 0.29), "Metal4": (0.2, 0.29)})
-    sketch.vwire("Metal4", 1.505, -20.355, -6.39)
+    sketch.vwire("Metal4", 1.505, -19.945, -6.39)
     sketch.box("Metal1", 0.78, -4.3, 1.06, -3.8)
     sketch.stack(0.96, -4.05, "Metal1", "Metal4", {"Metal1": (0.21, 0.29), "Metal2": (0.2, 0.72)})
     sketch.hwire("Metal4", 0.81, 1.45, -4.05, 0.3)
@@ -440,7 +440,7 @@ def draw_strongarm(sketch):
         sketch.box("GatPoly", min(stem, pad), -11.895, max(stem, pad), -11.765)
         sketch.cut("Cont", pad, -11.83)
         sketch.stack(pad, -11.83, "Metal1", "Metal3", {"Metal1": (0.29, 0.32), "Metal2": (0.2, 0.72), "Metal3": (0.29, 0.2)})
-    sketch.vwire("Metal2", 4.04, -20.21, -11.83)
+    sketch.vwire("Metal2", 4.04, -19.81, -11.83)
 
     # Collect DP and DN from the resets and the coupled pair
     sketch.vwire("Metal1", 0.56, -18.09, -11.06, 0.16)
@@ -460,7 +460,7 @@ def draw_strongarm(sketch):
         sketch.cut("Cont", x, -14.12)
     sketch.box("Metal1", 2.495, -14.96, 2.705, -14.66)
     sketch.cut("Via1", 2.6, -14.81)
-    sketch.vwire("Metal2", 2.6, -19.205, -14.665)
+    sketch.vwire("Metal2", 2.6, -18.52, -14.665)
     sketch.box("Metal1", 3.175, -17.06, 3.385, -16.76)
     sketch.cut("Via1", 3.28, -16.91)
     sketch.hwire("Metal2", 2.5, 3.43, -16.91)
@@ -490,24 +490,26 @@ def draw_strongarm(sketch):
     sketch.hwire("Metal1", 0.48, 4.38, -18.01, 0.16)
     sketch.vwire("Metal1", 4.3, -18.01, -17.58, 0.16)
 
-    # Draw the tail
-    mos(sketch, "nmos", 1.5, 0.13, 2, 1.94, -19.81)
-    sketch.box("Metal1", 2.495, -19.21, 2.705, -18.91)
-    sketch.cut("Via1", 2.6, -19.06)
-    sketch.box("GatPoly", 2.28, -20.06, 4.19, -19.93)
-    sketch.centred("GatPoly", 4.04, -20.06, 0.3, 0.3)
-    sketch.cut("Cont", 4.04, -20.06)
-    sketch.centred("Metal1", 4.04, -20.06, 0.45, 0.21)
-    sketch.cut("Via1", 4.04, -20.06)
+    # Draw the tail as four fingers, TAIL joined over them and VGND taken down to its rail
+    mos(sketch, "nmos", 0.75, 0.13, 4, 1.43, -19.41)
+    sketch.box("Metal1", 1.5, -18.48, 3.7, -18.27)
+    for x in (1.58, 2.6, 3.62):
+        sketch.vwire("Metal1", x, -18.66, -18.4, 0.16)
+    sketch.cut("Via1", 2.6, -18.375)
+    sketch.box("GatPoly", 1.77, -19.66, 4.19, -19.53)
+    sketch.centred("GatPoly", 4.04, -19.66, 0.3, 0.3)
+    sketch.cut("Cont", 4.04, -19.66)
+    sketch.centred("Metal1", 4.04, -19.66, 0.45, 0.21)
+    sketch.cut("Via1", 4.04, -19.66)
     for x in (2.09, 3.11):
-        sketch.vwire("Metal1", x, -20.48, -19.81, 0.16)
-    sketch.hwire("Metal1", 0, PITCH, -20.48, 0.26)
-    sketch.cut("Via1", TRACKS["VGND"], -20.48)
+        sketch.vwire("Metal1", x, -20.075, -19.41, 0.16)
+    sketch.hwire("Metal1", 0, PITCH, -20.075, 0.26)
+    sketch.cut("Via1", TRACKS["VGND"], -20.075)
 
     # Bring WDATA and SENSE out at the bottom edge
-    sketch.hwire("Metal4", 0.9, 1.605, -20.21, 0.29)
-    sketch.stack(1.0, -20.21, "Metal2", "Metal4", {"Metal2": (0.2, 0.29), "Metal4": (0.2, 0.29)})
-    sketch.vwire("Metal2", 1.0, BOTTOM, -20.21)
+    sketch.hwire("Metal4", 0.9, 1.605, -19.8, 0.29)
+    sketch.stack(1.0, -19.8, "Metal2", "Metal4", {"Metal2": (0.2, 0.29), "Metal4": (0.2, 0.29)})
+    sketch.vwire("Metal2", 1.0, BOTTOM, -19.8)
     label(sketch.layout, sketch.top, "Metal2", "WDATA", 1.0, BOTTOM + 0.1)
     label(sketch.layout, sketch.top, "Metal2", "SENSE", 4.96, BOTTOM + 0.1)
 
