@@ -444,11 +444,13 @@ def draw_strongarm(sketch):
 
     # Collect DP and DN from the resets and the coupled pair
     sketch.vwire("Metal1", 0.56, -18.09, -11.06, 0.16)
-    sketch.vwire("Metal1", 4.64, -14.12, -11.06, 0.16)
+    sketch.vwire("Metal1", 4.64, -11.38, -11.06, 0.16)
+    sketch.hwire("Metal1", 4.56, 5.04, -11.3, 0.16)
+    sketch.vwire("Metal1", 4.96, -14.2, -11.3, 0.16)
     sketch.vwire("Metal1", 1.58, -14.12, -13.61, 0.16)
     sketch.vwire("Metal1", 3.62, -14.12, -13.61, 0.16)
     sketch.hwire("Metal1", 0.48, 2.0, -14.12, 0.16)
-    sketch.hwire("Metal1", 3.2, 4.72, -14.12, 0.16)
+    sketch.hwire("Metal1", 3.2, 5.04, -14.12, 0.16)
 
     # Place the input pair as two rows in common centroid, each row with a shorted dummy at both ends
     mos(sketch, "nmos", 0.9, 0.3, 4, 1.09, -15.26)
