@@ -15,6 +15,10 @@ OTHERS = len(COLUMNS) - 1
 # Control pin loads of one column at tt, fF
 COLUMN_PIN_LOAD = {"PRE_N": 3.0, "SAE": 8.5}
 
+# Wiring of one drawn column on each line that crosses it, fF
+# Taken from `signoff extract signoff/knit_column.toml knit_column` (capacitance only), summed over each net.
+DRAWN_WIRE = {"RWL": 2.34, "WWL": 2.11, "WWLB": 2.22, "PRE_N": 2.65, "SAE": 4.9, "VP1": 2.02, "VP2": 2.92}
+
 
 def netlist():
     column_rwl = " ".join("VSS" if row == IDLE_ROW else f"RWL{row}" for row in ROWS)
@@ -47,24 +51,24 @@ def netlist():
 
     # Add the other columns' Metal3 once the decoder netlist leaves it to the drawn column
     if not COLUMN_WIRES:
-        lines += ["", f"* Load the word lines with the other {OTHERS} columns' Metal3, {OTHERS * COLUMN_PITCH:g} um at {WIRE_CAP:g} fF/um"]
+        lines += ["", f"* Load the word lines with the other {OTHERS} columns' drawn wiring"]
         for row in ROWS:
             for name in ("RWL", "WWL", "WWLB"):
-                lines.append(f"c{name.lower()}{row}_other {name}{row} VSS {wire(OTHERS * COLUMN_PITCH)}")
+                lines.append(f"c{name.lower()}{row}_other {name}{row} VSS {OTHERS * DRAWN_WIRE[name]:.4g}f")
 
-    across = (len(COLUMNS) if COLUMN_WIRES else OTHERS) * COLUMN_PITCH
     lines += [
         "",
         "* Load the shared lines as the other columns and the wires do",
         f"* One column puts {COLUMN_PIN_LOAD['PRE_N']:g} fF on PRE_N and {COLUMN_PIN_LOAD['SAE']:g} fF on SAE at tt.",
-        f"* Each line runs {PIN_RUN:g} um from its pin and {across:g} um across the {'' if COLUMN_WIRES else 'other '}columns"
-        f" at {WIRE_CAP:g} fF/um.",
+        f"* Each line runs {PIN_RUN:g} um from its pin at {WIRE_CAP:g} fF/um, then "
+        + (f"{len(COLUMNS) * COLUMN_PITCH:g} um across the columns." if COLUMN_WIRES else f"across the other {OTHERS} drawn columns."),
     ]
     for net in SHARED_LINES:
         if net in COLUMN_PIN_LOAD:
             lines.append(f"c{net.lower()}_other {net} VSS {OTHERS * COLUMN_PIN_LOAD[net]:g}f")
         lines.append(f"c{net.lower()}_run {net} VSS {wire(PIN_RUN)}")
-        lines.append(f"c{net.lower()}_columns {net} VSS {wire(across)}")
+        across = wire(len(COLUMNS) * COLUMN_PITCH) if COLUMN_WIRES else f"{OTHERS * DRAWN_WIRE[net]:.4g}f"
+        lines.append(f"c{net.lower()}_columns {net} VSS {across}")
     lines += [
         "",
         "* Tie the absent columns' outputs low",

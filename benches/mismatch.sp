@@ -6,7 +6,7 @@ knit-rail mismatch: one column read and written under a mismatch sample
 .include harness.inc
 
 * Start row 5 at 0, so that the first write, of a 1, flips the cell
-.ic v(xdut.xcol0.xcell5.q)=0 v(xdut.xcol0.xcell5.qb)=1
+.ic v(xdut.xcol0.xcell5_q)=0 v(xdut.xcol0.xcell5_qb)=1
 
 .model knit_host d_cosim simulation="ivlng" delay=10p sim_args=["$ROOT/build/cosim/mismatch.vvp"]
 
@@ -32,8 +32,8 @@ xdut ROW0 ROW1 ROW2 ROW3 RWL_EN WWL_EN PRE_N SAE WDATA0 WDATA1 WDATA2 WDATA3 WDA
 .tran 0.1n 100n
 .control
 set filetype=binary
-save v(clk) v(sae) v(sense0) v(xdut.xcol0.inp) v(xdut.xcol0.inn) v(xdut.xcol0.xcell5.q)
-save v(xdut.xcol0.xcell5.qb) v(xdut.wwlb5)
+save v(clk) v(sae) v(sense0) v(xdut.xcol0.inp) v(xdut.xcol0.inn) v(xdut.xcol0.xcell5_q)
+save v(xdut.xcol0.xcell5_qb) v(xdut.wwlb5)
 save v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7)
 save v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
 run

@@ -224,6 +224,9 @@ def draw_array(layout, top):
         else:
             place(top, cell, 0, (row + 1) * ROW_HEIGHT, mirror=True)
 
+    # Join row 0's NWell to the periphery's top NWell, which would otherwise leave a notch
+    rect(layout, top, "NWell", 0.34, -0.36, 1.26, 0)
+
     # Draw the bitline and supply tracks
     for x in TRACKS.values():
         rect(layout, top, "Metal2", x - TRACK_WIDTH / 2, TRACK_BOTTOM, x + TRACK_WIDTH / 2, TRACK_TOP)

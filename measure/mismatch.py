@@ -5,6 +5,7 @@ import numpy as np
 
 from measure import figures, hostlog, waves
 
+# Cell nodes carry the extracted column's flattened names (xcell5/q becomes xcell5_q)
 CELL = "xdut.xcol0.xcell{row}"
 ROWS = 16
 WRITE_EDGE = 2 * figures.PERIOD
@@ -17,8 +18,8 @@ def write_time(data, write, vdd):
     edge = figures.clock_edge(data, write.time + WRITE_EDGE, vdd)
     cell = CELL.format(row=write.row)
     bit = write.data & 1
-    q = data.crossing(f"v({cell}.q)", vdd / 2, edge, edge + WRITE_WINDOW, rising=bool(bit))
-    qb = data.crossing(f"v({cell}.qb)", vdd / 2, edge, edge + WRITE_WINDOW, rising=not bit)
+    q = data.crossing(f"v({cell}_q)", vdd / 2, edge, edge + WRITE_WINDOW, rising=bool(bit))
+    qb = data.crossing(f"v({cell}_qb)", vdd / 2, edge, edge + WRITE_WINDOW, rising=not bit)
     if q is None or qb is None:
         print(f"note: the write of {bit} into row {write.row} did not flip the cell within {WRITE_WINDOW * 1e9:g} ns")
         return WRITE_WINDOW

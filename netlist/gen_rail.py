@@ -21,7 +21,7 @@ PIN_RUN = 20              # control pin to column 0
 
 # Keep the Metal3 inside the columns only while the column is a schematic. The drawn column's extracted
 # netlist carries its own word and control lines, so set this False when the column gets its layout key.
-COLUMN_WIRES = True
+COLUMN_WIRES = False
 
 
 def wire(length):

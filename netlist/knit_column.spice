@@ -19,11 +19,6 @@ xcell13 WBL WWL13 WWLB13 RWL13 RBL RBLB VDD VSS VGND knit_cell
 xcell14 WBL WWL14 WWLB14 RWL14 RBL RBLB VDD VSS VGND knit_cell
 xcell15 WBL WWL15 WWLB15 RWL15 RBL RBLB VDD VSS VGND knit_cell
 
-* bitline wires, 16 cells of 2.6 um and 8 um into the periphery, 50 um at 0.16 fF/um
-cwire_rbl RBL VSS 8f
-cwire_rblb RBLB VSS 8f
-cwire_wbl WBL VSS 8f
-
 * precharge control
 * PRE keeps its high level with the footer off, so precharge stays on in power-down.
 xpre_p PRE PRE_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ drives four TG gates in about 50 ps

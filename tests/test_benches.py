@@ -81,8 +81,8 @@ def slice_run(folder, flips=(1.2e-9, 0.9e-9), splits=(0.18, 0.16), idle=0.004, e
             inn.append((moment + 7.5e-9, VDD))
             sae += [(moment + 2.5e-9, VDD), (moment + 7.5e-9, 0.0)]
     lines.append("end 160000")
-    run.levels("v(xdut.xcol0.xcell5.q)", 0.0, q)
-    run.levels("v(xdut.xcol0.xcell5.qb)", VDD, qb)
+    run.levels("v(xdut.xcol0.xcell5_q)", 0.0, q)
+    run.levels("v(xdut.xcol0.xcell5_qb)", VDD, qb)
     run.levels("v(xdut.xcol0.inp)", VDD, inp)
     run.levels("v(xdut.xcol0.inn)", VDD, inn)
     run.levels("v(sae)", 0.0, sae)
