@@ -113,9 +113,51 @@ def wide_spacing(layout, top, layers, wider, run, space):
     return violations, (None if least is None else least - space)
 
 
-def measure(path):
+def labels(top):
+    """Text labels drawn in the top cell itself, which name its ports."""
+    names = set()
+    for index in top.layout().layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                names.add(shape.text_string)
+    return names
+
+
+def subcircuit_ports(path, name):
+    """Ports of the subcircuit NAME in a SPICE netlist, with continuation lines joined."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RuleError(f"no netlist at {path}")
+    lines = []
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return set(word for word in words[2:] if "=" not in word)
+    raise RuleError(f"{path} has no subcircuit {name}")
+
+
+def check_netlist(top, netlist):
+    """The layout measured must be the cell whose extraction the sign-off simulates: same name, same ports."""
+    ports = subcircuit_ports(netlist, top.name)
+    drawn = labels(top)
+    if ports != drawn:
+        missing = sorted(ports - drawn)
+        extra = sorted(drawn - ports)
+        raise RuleError(f"the labels of {top.name} are not the ports of its netlist: "
+                        f"not labelled {missing}, labelled but no port {extra}")
+    print(f"netlist {netlist}: subcircuit {top.name} has the {len(ports)} ports that the layout labels")
+
+
+def measure(path, netlist=None):
     layout, top = load(path)
     print(f"reading {path}, top cell {top.name}", flush=True)
+    if netlist is not None:
+        check_netlist(top, netlist)
     figures = {}
     violations, farthest = tie_reach(layout, top)
     figures["lu_b_violations"] = violations
@@ -136,11 +178,11 @@ def measure(path):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: rules.py LAYOUT.gds", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: rules.py LAYOUT.gds [NETLIST.spice]", file=sys.stderr)
         return 2
     try:
-        figures = measure(argv[1])
+        figures = measure(argv[1], argv[2] if len(argv) == 3 else None)
     except RuleError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -108,3 +108,47 @@ def test_garbled_layout_fails(tmp_path, capsys):
     path.write_bytes(b"\x00\x06\x00\x02garbage")
     assert rules.main(["rules.py", str(path)]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+def labelled(path, names):
+    """Write a GDS of one top cell with a tie and one Metal1 label for each name."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    for layer, x1, y1, x2, y2 in tie(0, 0):
+        top.shapes(layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
+    text = layout.layer(8, 25)
+    for k, name in enumerate(names):
+        top.shapes(text).insert(db.DText(name, db.DTrans(0.1 + k, 0.1)))
+    layout.write(str(path))
+    return path
+
+
+def test_netlist_of_the_same_cell(tmp_path, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.subckt top A\n+ VSS\nX0 A VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u\n.ends\n")
+    figures = rules.measure(labelled(tmp_path / "a.gds", ["A", "VSS"]), netlist)
+    assert figures["lu_b_violations"] == 0
+    assert "has the 2 ports" in capsys.readouterr().out
+
+
+def test_netlist_of_other_ports_fails(tmp_path, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt top A B VSS\n.ends\n")
+    path = labelled(tmp_path / "a.gds", ["A", "VSS"])
+    assert rules.main(["rules.py", str(path), str(netlist)]) == 1
+    assert "not labelled ['B']" in capsys.readouterr().err
+
+
+def test_netlist_without_the_cell_fails(tmp_path, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other A VSS\n.ends\n")
+    path = labelled(tmp_path / "a.gds", ["A", "VSS"])
+    assert rules.main(["rules.py", str(path), str(netlist)]) == 1
+    assert "no subcircuit top" in capsys.readouterr().err
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    path = labelled(tmp_path / "a.gds", ["A", "VSS"])
+    assert rules.main(["rules.py", str(path), str(tmp_path / "none.spice")]) == 1
+    assert "no netlist" in capsys.readouterr().err
