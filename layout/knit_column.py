@@ -103,7 +103,7 @@ CELL_SHAPES = [
     ("Activ", 1.975, 1.58, 2.275, 1.88),
 
     # Access device: Q, xaccess (WWL), WBL shared at the top edge
-    ("Activ", 1.3, 2.87, 1.7, 3.75),
+    ("Activ", 0.9, 2.87, 1.7, 3.75),
 
     # Read stacks: VGND, data device, tail, word device, bitline shared at the top edge
     ("Activ", 2.875, 0.7, 3.025, 3.75),
@@ -133,7 +133,7 @@ CELL_SHAPES = [
     ("GatPoly", 2.215, 2.05, 2.515, 2.35),
 
     # WWL gate of xaccess
-    ("GatPoly", 1.12, 3.21, 2.07, 3.41),
+    ("GatPoly", 0.72, 3.21, 2.07, 3.41),
     ("GatPoly", 1.77, 3.085, 2.07, 3.385),
 
     # RWL gates of both word devices and their contact

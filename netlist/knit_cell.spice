@@ -3,7 +3,7 @@
 
 * write port
 * L 0.2u sits on the reverse short-channel hump, so a written 1 reaches a higher level at ss -40 C than at L 0.13u
-xaccess WBL WWL Q VSS sg13_lv_nmos w=0.4u l=0.2u $ wide rather than long: best drive for its leakage at ff 105 C
+xaccess WBL WWL Q VSS sg13_lv_nmos w=0.8u l=0.2u $ wide rather than long: lifts Q faster at ss -40 C, and leaks little with WBL parked low
 
 * inverter A, skewed to a low trip point
 xpa QB Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ least device, highest threshold, loses to the pull-down at a weak written 1
