@@ -3,9 +3,14 @@ Design review
 
 The plan was read, before any circuit existed, against the requirements alone. Each finding below is a
 concrete failing case worked through the plan, with its severity, the change that answers it, and the run
-that covers it now. A second reading of the plan later gave findings 13 to 16. Every covering run named here
-was run on the schematic at the corners that its row names, and the README gives its figures. Where a
-covering part is not built yet, the row says so and the part stands in ``signoff/pending``.
+that covers it now. A second reading of the plan later gave findings 13 to 16. A review of the first
+circuit, made by reading its netlists, benches, logs and a typical checker waveform, gave six more
+findings; rows 17 to 22 answer them in its order (write enable, power-down data state, pitch, pin energy,
+read word devices, pending parts in the CI log), and rows 23 and 24 answer the two repairs that it asked
+for beside them (the kit path and DOUT timing). Rows 1 to 16 were run on the schematic at the corners that
+their rows name; rows 17 to 24 name their runs, and the README gives the figures of the schematic and of
+the extracted column. Where a covering part is not built yet, the row says so and the part stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -114,3 +119,67 @@ covering part is not built yet, the row says so and the part stands in ``signoff
      - REQ wins, and power-down follows at the end of the access.
      - ``tests/test_sequencer.py`` in Icarus, which also catches a planted patch that lets power-down win. The
        self-checking sequencer bench is pending.
+   * - 17
+     - WWL_EN reaches the write word gates through a copy of the complement, predecode and select stages
+       that only RWL_EN needs, since the write row is registered two periods before WWL_EN rises. The write
+       took 2.015 ns at ss, 1.08 V, -40 C (seed 4) against 2.0 ns.
+     - high
+     - WWL_EN drives the write enable through two inverters (6 um NMOS, then 24 um PMOS on the timed edge).
+       The WWLB foot and hold pair were widened so that WWLB still leads WWL.
+     - Mismatch bench (slice), 30 seeds at ss and ss_hot: ``write_ns``, ``wwlb_lead_ps`` (least 9.0 ps, at
+       ff on the schematic) and ``wwl_other_max_mv`` (at most 2.3 mV: a write does not reach row 6, which
+       the read before it left selected). Fourth and fifth attempts in the failure notes on write time; the
+       fifth widened the access device for the extracted column.
+   * - 18
+     - Power-down current was averaged under reset with WDATA at 0. After a write of FFFF every WBL stays at
+       VDD, and the cells that hold 0 leak through their access devices.
+     - high
+     - The sequencer clears WDATA on every power-down entry, so every WBL is parked low. With WBL held high
+       instead, the all-0 macro drew 3.243 uA at ff on the schematic against 2.46 uA parked low, so low is
+       the level that leaks least.
+     - Checker ``pd_current_ua`` (checkerboard) and the project rows ``power_down_zeros`` and
+       ``power_down_ones`` (benches ``sleep_zeros`` and ``sleep_ones``, every cell at 0 or at 1, WBL as the
+       sequencer leaves it) at ff, each with its VGND drift row. ``tests/test_sequencer.py`` checks WDATA at
+       0 in power-down.
+   * - 19
+     - The word-line loads assumed 3.1 um a column and the control lines 3.75 um, while two cap_cmim side by
+       side would set a 9.8 um pitch.
+     - medium
+     - The two capacitors are stacked in the periphery, so the pitch is 5.2 um with a 3.6 um row. The
+       word-line and control-line loads of the other 15 columns are taken from the extracted column.
+     - The column's layout key in the sign-off configuration: every macro and slice bench simulates the
+       extracted column in all 16 places. ``signoff sim signoff/knit_column.toml pins`` gives each control
+       input's capacitance a column on the extracted column at tt: RWL 5.49 fF, WWL 3.98 fF, WWLB 2.39 fF,
+       PRE_N 4.97 fF, SAE 11.96 fF, WDATA 4.12 fF.
+   * - 20
+     - The sequencer's output stage runs on VDDL, so the charge that it drives into SAE, PRE_N, the enables,
+       ROW and WDATA was in neither read energy nor active power.
+     - medium
+     - Every output of the host reaches the macro through metered kit cells, whose supply is printed by
+       group beside the macro's figures.
+     - Energy bench ``pins_energy_pj`` and ``read_energy_with_pins_pj``, active bench likewise, and the
+       ``pins`` bench of the column's configuration for the flow's loads.
+   * - 21
+     - The read word devices were 0.15/4 um in 256 cells, a large share of the 1.59 pJ read.
+     - low
+     - The word devices were shortened to 0.15/2 um, which halves the RWL gate load and doubles the split
+       at ss 105 C. The read energy is printed by net group.
+     - Energy bench: ``energy_decoder_and_word_lines_pj``, ``energy_columns_pj``, ``energy_bitlines_pj``,
+       ``energy_footer_pj`` and the pin groups. The stretch row of 1.2 pJ stays missed (see the README).
+   * - 22
+     - signoff prints open rows but not the pending list's parts, so a CI log does not show what is unbuilt.
+     - low
+     - ``.ci/run`` prints ``signoff/pending`` at its end, whatever the outcome.
+     - Every CI log.
+   * - 23
+     - The bench harness included the kit's standard-cell SPICE by an absolute path.
+     - low
+     - The configuration's ``[spice] include`` gives it under ``$PDK_ROOT``.
+     - Every sign-off run.
+   * - 24
+     - The README said that DOUT is valid from the end of phase 4, while the sequencer loads it at the end of
+       phase 3.
+     - low
+     - The README, the RTL comment and the host say the edge that ends phase 3 loads DOUT, and that the edge
+       that ends phase 4 is the usual one at which to take it.
+     - Checker ``read_errors`` (the host compares DOUT at the end of phase 4).
