@@ -132,20 +132,16 @@ def test_netlist_of_the_same_cell(tmp_path, capsys):
     assert "has the 2 ports" in capsys.readouterr().out
 
 
-def test_netlist_of_other_ports_fails(tmp_path, capsys):
+@pytest.mark.parametrize("text, message", [
+    (".subckt top A B VSS\n.ends\n", "not labelled ['B']"),
+    (".subckt other A VSS\n.ends\n", "no subcircuit top"),
+])
+def test_netlist_of_another_cell_fails(tmp_path, capsys, text, message):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt top A B VSS\n.ends\n")
+    netlist.write_text(text)
     path = labelled(tmp_path / "a.gds", ["A", "VSS"])
     assert rules.main(["rules.py", str(path), str(netlist)]) == 1
-    assert "not labelled ['B']" in capsys.readouterr().err
-
-
-def test_netlist_without_the_cell_fails(tmp_path, capsys):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt other A VSS\n.ends\n")
-    path = labelled(tmp_path / "a.gds", ["A", "VSS"])
-    assert rules.main(["rules.py", str(path), str(netlist)]) == 1
-    assert "no subcircuit top" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
 
 
 def test_missing_netlist_fails(tmp_path, capsys):
