@@ -98,7 +98,7 @@ CELL_SHAPES = [
     ("NWell", 0.34, -0.205, 1.26, 2.44),
 
     # NMOS strip: QB, xna (Q), VSS, xnb (QB), cut, xcut (WWLB), Q from the bottom
-    ("Activ", 1.8, 0.12, 2.2, 1.0),
+    ("Activ", 1.8, 0.12, 2.3, 1.0),
     ("Activ", 2.05, 1.0, 2.2, 1.58),
     ("Activ", 1.975, 1.58, 2.275, 1.88),
 
@@ -120,7 +120,7 @@ CELL_SHAPES = [
     # Q gates: xpa, contact, xna
     ("GatPoly", 0.545, 0.475, 1.02, 0.605),
     ("GatPoly", 1.02, 0.46, 1.32, 0.81),
-    ("GatPoly", 1.32, 0.46, 2.38, 0.66),
+    ("GatPoly", 1.32, 0.46, 2.48, 0.66),
 
     # QB gates: xpb, contact, xnb and xrbl_data
     ("GatPoly", 0.545, 1.07, 1.4, 1.27),

@@ -7,7 +7,7 @@ xaccess WBL WWL Q VSS sg13_lv_nmos w=0.8u l=0.2u $ wide rather than long: lifts 
 
 * inverter A, skewed to a low trip point
 xpa QB Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ least device, highest threshold, loses to the pull-down at a weak written 1
-xna QB Q VSS VSS sg13_lv_nmos w=0.4u l=0.2u $ pulls QB down from the follower level of Q within the write budget
+xna QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.2u $ pulls QB down from the follower level of Q within the write budget; at L 0.25u the all-0 macro leaks 3.2 uA at ff
 
 * inverter B with the feedback cut
 xpb Q QB VDD VDD sg13_lv_pmos w=0.15u l=0.2u $ weak, so the access device wins a written 0 at sf -40 C
