@@ -109,7 +109,7 @@ hold starts the first read on the seventh edge, 17.5 ns after the wake edge.
 ## Building and testing
 
 The project needs ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog 13, the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. Only a run whose
+`$PDK_ROOT`, Python 3 with numpy, pytest and the klayout module, and `signoff`, the project's sign-off tool. Only a run whose
 last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
 | Command | What it does |
@@ -117,6 +117,8 @@ last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failur
 | `make test` | Runs pytest on the measurement scripts, then `signoff run` on every configuration in `signoff/` |
 | `make sim` | Runs the typical march and prints its figures |
 | `make cosim` | Compiles one Icarus program for each bench into `build/cosim/` |
+| `make layout` | Draws the column into `build/gds/knit_column.gds` with the kit's KLayout technology |
+| `make crossings` | Runs the slice and the power-down bench at the corner crossings and rewrites `doc/corner_crossings.rst` |
 | `make write-margin` | Runs the cell's write-margin sweep over 30 seeds and rewrites `doc/write_margin.rst` |
 | `make netlist`, `make benches` | Rewrite the generated netlists and bench data from their generators |
 
@@ -127,9 +129,10 @@ CI runs `.ci/run`, which installs what the checks use and calls `make test`.
 | Folder | Contents |
 |---|---|
 | `netlist/` | Hand-written cell, column and footer; the decoder and the macro, written by the generators beside them |
+| `layout/` | The column's layout script and the project's own latch-up and wide-metal rule script |
 | `rtl/` | Sequencer |
 | `benches/` | Bench decks, the co-simulation host and harness, the slice and the checker's initial conditions |
 | `measure/` | Python measurement scripts that the benches call |
-| `tests/` | pytest tests of the measurement scripts on synthetic runs with known answers |
+| `tests/` | pytest tests of the measurement and rule scripts on synthetic runs and small layouts with known answers, and the planted faults |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review, write-margin record and design-failure notes |
+| `doc/` | Design review, write-margin record, corner crossings, design-failure notes, and the column picture with its script |
