@@ -1,16 +1,11 @@
 #!/usr/bin/env python3
 # Split of the drawn column
 
-from measure import figures, hostlog, mismatch, waves
+from measure import figures, mismatch
 
 
 def measure(argv):
-    folder = figures.run_folder(argv)
-    vdd = figures.supply()
-    print(f"reading {folder}")
-    log = hostlog.load(folder)
-    data = waves.read_raw(folder / "mismatch.raw")
-    reads = [read for read in log.reads if read.group != mismatch.IDLE_GROUP]
+    vdd, log, data, reads = mismatch.load(argv)
     if sorted(read.expected & 1 for read in reads) != [0, 1]:
         raise figures.FigureError(f"the log holds {len(reads)} reads, not one of each stored value")
 

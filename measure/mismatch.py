@@ -60,13 +60,19 @@ def other_word_lines(data, write, vdd):
     return max(float(np.max(data[f"v(xdut.wwl{row})"][window])) for row in range(ROWS) if row != write.row)
 
 
-def measure(argv):
+def load(argv):
+    """Supply, host log, waveforms and the pattern reads of the slice run named on the command line."""
     folder = figures.run_folder(argv)
     vdd = figures.supply()
     print(f"reading {folder}")
     log = hostlog.load(folder)
     data = waves.read_raw(folder / "mismatch.raw")
     reads = [read for read in log.reads if read.group != IDLE_GROUP]
+    return vdd, log, data, reads
+
+
+def measure(argv):
+    vdd, log, data, reads = load(argv)
     idle = log.group(IDLE_GROUP)
     if len(log.writes) != 2 or len(reads) != 2 or len(idle) != 1:
         raise figures.FigureError(f"the log holds {len(log.writes)} writes, {len(reads)} reads and {len(idle)} idle reads, not 2, 2 and 1")
