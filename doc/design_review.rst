@@ -126,10 +126,12 @@ the extracted column. Where a covering part is not built yet, the row says so an
      - high
      - WWL_EN drives the write enable through two inverters (6 um NMOS, then 24 um PMOS on the timed edge).
        The WWLB foot and hold pair were widened so that WWLB still leads WWL.
-     - Mismatch bench (slice), 30 seeds at ss and ss_hot: ``write_ns``, ``wwlb_lead_ps`` (least 9.0 ps, at
-       ff on the schematic) and ``wwl_other_max_mv`` (at most 2.3 mV: a write does not reach row 6, which
-       the read before it left selected). Fourth and fifth attempts in the failure notes on write time; the
-       fifth widened the access device for the extracted column.
+     - Mismatch bench (slice) on the extracted column, 30 seeds at ss and ss_hot, in the CI run of commit
+       b219b4e: ``write_ns`` (worst 1.889 ns, ss, seed 19), ``wwlb_lead_ps`` (least 14.4 ps, seed 11 at
+       both corners; 8.3 ps at the fast crossing with slow passives in the corner crossings) and
+       ``wwl_other_max_mv`` (at most 2.43 mV: a write does not reach row 6, which the read before it left
+       selected). Fourth and fifth attempts in the failure notes on write time; the fifth widened the
+       access device and inverter A's pull-down for the extracted column.
    * - 18
      - Power-down current was averaged under reset with WDATA at 0. After a write of FFFF every WBL stays at
        VDD, and the cells that hold 0 leak through their access devices.

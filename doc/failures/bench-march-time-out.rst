@@ -14,5 +14,5 @@ minute, against about 20 on the schematic, and the time-outs had been set from s
 
 Fix: the time-outs in the sign-off configuration follow the run times measured in that run, with
 margin: 90 minutes for the march and the checker, 10 for a slice, 30 for the active and energy
-benches and 25 for each sleep bench. CI then takes about 75 minutes, over its aim of 30 and cap of 40;
+benches and 25 for each sleep bench. CI then took 4,270 s (71 minutes) on commit 33a2c6b and ended SIGNOFF OPEN, over its aim of 30 and cap of 40;
 the march and the six checker runs on the extracted column take that time.

@@ -30,55 +30,121 @@ periphery and the read stacks in power-down while the latches stay supplied. A S
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by `signoff` in ngspice
-with the sequencer co-simulated in Icarus. The run that made each figure is named in the last column.
-Status says whether the figure meets the specification's limit. The full list of open items is
-`signoff/pending`, which CI prints.
+The column is drawn (`layout/knit_column.py`), and every bench of the macro simulates the extracted column
+in all 16 places. Each figure in the table is given as *extracted / schematic*:
 
-Figures come from `signoff sim signoff/knit_rail.toml BENCH --corner C`, one bench at one corner, on the
-schematic of commit 597b30e (the sign-off configuration of this tree), and `signoff run` in CI repeats them
-with the same seeds. Corners: tt 1.20 V 27 C, ss 1.08 V (-40 C and 105 C), ff 1.32 V 105 C, sf 1.08 V -40 C,
-fs 1.08 V 105 C.
+- **extracted**: the sign-off run of CI, `signoff run signoff/knit_rail.toml` in a fresh clone with an empty
+  HOME on 8 cores (`.ci/run`), on commit b219b4e, with the column extracted (capacitance only) and the
+  decoder and footer as schematics, because they are not drawn. This is the view that the sign-off
+  judges; signoff labels its rows "met on the schematic" because two of the three blocks are schematics.
+  That run's march ran past its time-out (see `doc/failures/bench-march-time-out.rst`), so the march's
+  figure comes from the CI run of commit 33a2c6b, which differs from b219b4e only in time-outs.
+- **schematic**: `signoff sim signoff/knit_rail.toml mismatch sleep_zeros sleep_ones energy active
+  --schematic` on the same tree, run `rail_schematic`. The benches name cell nodes in their initial
+  conditions and probes as the extracted column flattens them (xcell5_q); the schematic nests them
+  (xcell5.q), and signoff takes the ignored initial condition as an error, so this run used a copy of the
+  tree with those names rewritten. The checker and the march were not run on the schematic of the final
+  cell, because each takes about an hour at eight runs on 8 cores and the CI runs came first; their
+  cells read "n.r." (not run). The schematic figures of an earlier cell are in the git history of this
+  file. The schematic column has had no wire loads since the column was drawn, so its
+  bitlines are lighter than the extracted column's.
 
-| Row | Limit | tt | ss -40 C | ss 105 C | ff | sf | fs | Status | Run |
-|---|---|---|---|---|---|---|---|---|---|
-| Checkerboard and inverse, bit errors | 0 | 0 | | | | | | met | march |
-| Checkerboard, bit errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met | checker |
-| Read access (ns) | 5.0 at ss | 3.40 | 3.69 | 3.66 | 3.36 | 3.61 | 3.56 | met | checker |
-| Split at SAE, stored 1 (mV) | 100 at ss | 351 | 281 | 180 | 330 | 346 | 227 | met | checker |
-| Split at SAE, stored 0 (mV) | 100 at ss | 497 | 396 | 253 | 471 | 456 | 333 | met | checker |
-| Read errors, 30 seeds | 0 at ss | | 0 | 0 | | | | met | mismatch (slice) |
-| Write, worst of 30 seeds (ns) | 2.0 at ss | | 2.015 | 1.507 | | | | missed | mismatch (slice) |
-| Wake-up (ns) | 30 at ss | 20.9 | 21.2 | 21.2 | 20.9 | 21.0 | 21.1 | met | checker |
-| Power-down current (uA) | 3.0 at ff | 0.065 | 0.065 | 0.113 | 2.05 | 0.010 | 0.53 | met | checker |
-| Retention, bit errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met | checker |
-| Active power (mW) | 0.4 at tt | 0.121 | | | | | | met | active |
-| Read energy per word (pJ), stretch | 1.2 at tt | 1.59 | | | | | | missed, gates nothing | energy |
-| Model against read access | 15% | | | | | | | not built | none |
-| Sequencer bench, reset test, slack, routing | 0 failures, slack 0 | | | | | | | not built | none |
-| WWL around wake-up (mV), project row | 100 | 0.07 | 0.08 | 0.08 | 0.24 | 5.8 | 0.07 | met | checker |
-| VGND drift in the power-down window (mV), project row | 10 | 0.003 | 0.006 | 0.025 | 0.37 | 0.002 | 0.14 | met | checker |
+Both views are simulated by `signoff` in ngspice with the sequencer co-simulated in Icarus and the same
+seeds as CI. Corners: tt 1.20 V 27 C, ss 1.08 V -40 C, ss_hot 1.08 V 105 C, ff 1.32 V 105 C, sf 1.08 V
+-40 C, fs 1.08 V 105 C. A blank cell is a corner at which the row is not specified. Every row is met at its
+corners on the extracted column except the stretch row of read energy, which gates nothing. The open
+items are in `signoff/pending`, which CI prints: the real-number model, the sequencer's bench, reset test
+and flow, two planted faults and the datasheet.
 
-The checker also prints figures that no row judges. The largest unselected RWL during reads stays at or
-below 4.0 mV (ff). VGND settles in power-down at 0.68 V (tt), 0.77 V (ss -40 C), 0.60 V (ss 105 C), 0.81 V
-(ff), 0.89 V (sf) and 0.13 V (fs). The bench cells' own supply VDDL draws 1.2 uA at ff during the same
-window, which is the leakage of the kit cells that stand for the sequencer and the host, not of the macro.
-The slice's read with no row selected gives an idle split of 1.6 to 3.8 mV over the 60 samples at ss.
+| Row (bench) | Limit | tt | ss | ss_hot | ff | sf | fs |
+|---|---|---|---|---|---|---|---|
+| Checkerboard and inverse, bit errors (march) | 0 | 0 / n.r. |  |  |  |  |  |
+| Checkerboard, bit errors (checker) | 0 | 0 / n.r. | 0 / n.r. | 0 / n.r. | 0 / n.r. | 0 / n.r. | 0 / n.r. |
+| Read access (ns) (checker) | 5.0 at ss | 3.499 / n.r. | 3.862 / n.r. | 3.848 / n.r. | 3.438 / n.r. | 3.645 / n.r. | 3.689 / n.r. |
+| Split at SAE, stored 1 (mV) (checker) | 100 at ss | 263.9 / n.r. | 210.3 / n.r. | 157.9 / n.r. | 259.5 / n.r. | 236.0 / n.r. | 196.8 / n.r. |
+| Split at SAE, stored 0 (mV) (checker) | 100 at ss | 346.4 / n.r. | 289.2 / n.r. | 201.3 / n.r. | 341.3 / n.r. | 313.1 / n.r. | 253.2 / n.r. |
+| Read errors, 30 seeds (mismatch) | 0 at ss |  | 0 / 0 | 0 / 0 |  |  |  |
+| Write, worst of 30 seeds (ns) (mismatch) | 2.0 at ss |  | 1.889 / 1.648 | 1.386 / 1.296 |  |  |  |
+| Wake-up (ns) (checker) | 30 at ss | 21.0 / n.r. | 21.4 / n.r. | 21.4 / n.r. | 20.9 / n.r. | 21.2 / n.r. | 21.2 / n.r. |
+| Power-down current, checkerboard (uA) (checker) | 3.0 at ff | 0.067 / n.r. | 0.062 / n.r. | 0.123 / n.r. | 2.311 / n.r. | 0.010 / n.r. | 0.644 / n.r. |
+| Retention, bit errors (checker) | 0 | 0 / n.r. | 0 / n.r. | 0 / n.r. | 0 / n.r. | 0 / n.r. | 0 / n.r. |
+| Active power (mW) (active) | 0.4 at tt | 0.151 / 0.105 |  |  |  |  |  |
+| Read energy per word (pJ), stretch (energy) | 1.2 at tt | 2.11 / 1.44 |  |  |  |  |  |
+| WWL around wake-up (mV), project row (checker) | 100 | 0.13 / n.r. | 0.12 / n.r. | 0.11 / n.r. | 0.16 / n.r. | 0.45 / n.r. | 0.11 / n.r. |
+| VGND drift, power-down window (mV), project row (checker) | 10 | 0.004 / n.r. | 0.054 / n.r. | 0.006 / n.r. | 0.561 / n.r. | 0.001 / n.r. | 0.243 / n.r. |
+| Power-down current, every cell 0 (uA), project row (sleep_zeros) | 3.0 at ff |  |  |  | 2.861 / 2.865 |  |  |
+| Power-down current, every cell 1 (uA), project row (sleep_ones) | 3.0 at ff |  |  |  | 1.250 / 1.268 |  |  |
+| VGND drift, every cell 0 (mV), project row (sleep_zeros) | 10 at ff |  |  |  | 1.035 / 1.324 |  |  |
+| VGND drift, every cell 1 (mV), project row (sleep_ones) | 10 at ff |  |  |  | 1.123 / 2.665 |  |  |
 
-Read access, split and read errors are specified on the extracted column, and the write and the read energy
-too are judged here on the schematic, because no block is drawn yet. The write row misses by 15 ps at its
-worst seed and stays on the pending list with that figure. Its causes and the three sizing attempts of the
-cell are in `doc/failures/` and `doc/write_margin.rst`.
+Aims of the work that drew the column, beyond the limits: read access at most 4.0 ns (met, 3.862 ns at
+ss), split at least 150 mV (met, 157.9 mV at ss_hot in the checker and 154.7 mV at the worst of 30 seeds),
+wake-up at most 25 ns (met, 21.4 ns), write at most 1.8 ns at the worst of 30 seeds (missed: 1.889 ns at
+ss, seed 19; 1.386 ns at ss_hot) and power-down current at most 2.0 uA at ff (missed: 2.311 uA with the
+checkerboard, 2.861 uA with every cell at 0, 1.250 uA with every cell at 1). The five write attempts are
+in `doc/failures/` and `doc/write_margin.rst`.
+
+Figures that no row judges, from the same extracted runs. The slice's worst of 30 seeds: WWLB leads WWL
+by at least 14.4 ps at ss and at ss_hot, and a write lifts no other row's WWL above 2.43 mV. The largest
+unselected RWL during reads is 6.0 mV (ff). VGND settles in power-down at 440 mV (tt), 738 mV (ss),
+274 mV (ss_hot), 514 mV (ff), 894 mV (sf) and 101 mV (fs) with the checkerboard; with every cell at 0 WBL
+rests at 253 mV and with every cell at 1 at 1.31 V, each with WDATA held at 0 by the sequencer. The bench
+cells' own supply VDDL draws 0.49 uA at ff in the same window, the leakage of the kit cells that stand for
+the sequencer and the host. At tt the read of one word takes 2.109 pJ from VDD, VP1, VP2 and CLK: 0.773 pJ
+in the decoder and word lines, 1.151 pJ in the columns, 0.180 pJ from VP1 and VP2 into the read bitlines
+and 0.04 fJ in the footer. The pins that the sequencer drives add 0.674 pJ (SAE 0.344, PRE_N 0.161, the
+rest 0.169), 2.783 pJ in all. Active power is 0.151 mW, and 0.195 mW with the pins.
+
+### Drawn column
+
+![The drawn column](doc/figures/column_layout.png)
+
+One column of 16 cells over its periphery, drawn by `make layout` into `build/gds/knit_column.gds`, is
+5.2 um wide, the pitch at which 16 columns abut, and 78.2 um tall: 431.72 um² by signoff's area figure,
+so the 16-column array with its periphery spans 83.2 x 78.2 um before the decoder and footer. The cells
+are mirrored in pairs that share supply and bitline contacts. The two 3.6 x 3.6 um MIM coupling
+capacitors are stacked in the periphery, so the cell, not the capacitors, sets the pitch. The sign-off of
+the column in the same CI run ended SIGNOFF PASS:
+
+| Check | Figure | Status |
+|---|---|---|
+| DRC, kit rules | 0 errors | passed |
+| LVS against `netlist/knit_column.spice` | matched | passed |
+| Extraction | capacitance only | passed |
+| column_split on the extracted column (mV) | 227.4 at ss, 160.1 at ss_hot (at least 100) | met |
+| LU.b: N+ areas farther than 20 um from a substrate tie (`layout/rules.py`) | 0, least margin 12 um | met |
+| Metal1 space beside lines wider than 0.3 um | 0; no such line has a neighbour within 2.22 um | met |
+| Metal2 to Metal5 space beside lines wider than 0.39 um | 0, least margin 1.41 um | met |
+| Space where width and run pass 10 um; TopMetal2 space | 0; no such lines | met |
+| Planted faults: footer gate on SLEEP instead of its buffer (column_split); lower capacitor on RBL (LVS) | 2 of 2 caught | passed |
+
+The same column bench on the schematic column gave 544.4 mV at ss and 508.4 mV at ss_hot (run
+`col_schematic`, `signoff sim signoff/knit_column.toml column --schematic`, with the schematic's cell
+names as above): the drawn wiring puts about 20 fF on each read bitline, which the schematic no longer
+carries. Each control input's capacitance for one column, from the extracted column at tt (`signoff sim
+signoff/knit_column.toml pins --corner tt`): RWL 5.49 fF, WWL 3.98 fF, WWLB 2.39 fF, PRE_N 4.97 fF,
+SAE 11.96 fF and WDATA 4.12 fF. The sequencer's flow will use these as loads.
+
+### Corner crossings
+
+`make crossings` runs the slice and the all-0 power-down bench once, without mismatch, on the extracted
+column at slow and cold, fast and hot at low supply, and slow transistors with fast passives and the
+reverse. Every figure there meets its limit: write 0.908 to 1.685 ns, splits of at least 210.4 mV, the
+all-0 power-down current 2.534 uA (ff, 1.08 V) and 2.861 uA (ff, wcs passives), and WWLB ahead of WWL by
+8.3 ps at the least (ff, wcs passives). The table is `doc/corner_crossings.rst`.
 
 ### Run times
 
-The first macro netlist, about 3,900 PSP devices with the bench cells, takes 2.3 s of CPU for each
-simulated ns at tt with the KLU solver (137 s for the first 60 ns of the march, one thread). With the default
-solver it took 2.5 s at 27 C and 14 s at -40 C (see `doc/failures/bench-cold-fill-in.rst`). Under the load of
-eight runs at once, the checker (648 ns) and the march (673 ns) took 30 to 40 minutes each, against the
-plan's 25 minutes, and a slice run of the mismatch bench about one minute. A whole `.ci/run` in a fresh clone with an empty HOME on
-8 cores took 38 minutes (`make test` 2,291 s, of which the sign-off's spec check 2,276 s) and ended SIGNOFF OPEN,
-against the plan's 30 minutes. `.ci/run` prints its own time at the end.
+A whole `.ci/run` in a fresh clone with an empty HOME on 8 cores took 4,408 s on commit b219b4e, and
+ended SIGNOFF FAIL on the march's time-out alone; after the time-outs were set from that run's times, it
+took 4,270 s on commit 33a2c6b and ended SIGNOFF PASS for the column and SIGNOFF OPEN for the macro. That is over the aim of 30 minutes and the
+cap of 40. The time goes to the macro's transistor benches on the extracted column: signoff starts the
+march and the six checker runs at once, and each took 51 to 60 minutes, simulating about 12 ns a minute
+with eight runs sharing the machine, against about 20 on the schematic in earlier CI runs. Beside and
+after them, the slice's 60 mismatch runs took about 2 minutes each, the active and energy benches about
+10 and the sleep benches 6 to 11. pytest takes 20 s, and the column's sign-off (drawing, DRC, LVS,
+extraction, its split and rule benches and its two faults) under 3 minutes. `.ci/run` prints its own
+time at the end.
 
 ## Using the macro
 
