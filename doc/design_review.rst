@@ -128,7 +128,7 @@ the extracted column. Where a covering part is not built yet, the row says so an
        The WWLB foot and hold pair were widened so that WWLB still leads WWL.
      - Mismatch bench (slice) on the extracted column, 30 seeds at ss and ss_hot, in the CI run of commit
        b219b4e: ``write_ns`` (worst 1.889 ns, ss, seed 19), ``wwlb_lead_ps`` (least 14.4 ps, seed 11 at
-       both corners; 8.3 ps at the fast crossing with slow passives in the corner crossings) and
+       both corners; 8.3 ps at ff with wcs passives in ``make crossings``, also extracted) and
        ``wwl_other_max_mv`` (at most 2.43 mV: a write does not reach row 6, which the read before it left
        selected). Fourth and fifth attempts in the failure notes on write time; the fifth widened the
        access device and inverter A's pull-down for the extracted column.

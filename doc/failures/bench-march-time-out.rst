@@ -9,10 +9,12 @@ of 673 ns, before ngspice wrote its waveforms, so the row was not measured. The 
 
 Cause: every bench now simulates the extracted column, whose netlist adds the drawn wiring's
 capacitance to each of the 16 columns, and the eight runs that signoff starts at once on 8 cores share
-the machine's memory bandwidth. The march and the checker ran at about 12 ns of simulated time a
-minute, against about 20 on the schematic, and the time-outs had been set from schematic runs.
+the machine. The march and the checker ran at about 12 ns of simulated time a minute, against 16 to 22
+on the schematic in the CI run recorded in the README before the column was drawn (the checker's
+648 ns in 30 to 40 minutes), and the time-outs had been set from schematic runs.
 
 Fix: the time-outs in the sign-off configuration follow the run times measured in that run, with
 margin: 90 minutes for the march and the checker, 10 for a slice, 30 for the active and energy
-benches and 25 for each sleep bench. CI then took 4,270 s (71 minutes) on commit 33a2c6b and ended SIGNOFF OPEN, over its aim of 30 and cap of 40;
-the march and the six checker runs on the extracted column take that time.
+benches and 25 for each sleep bench. CI then took 4,270 s (71 minutes) on commit 33a2c6b and ended
+SIGNOFF OPEN, over its aim of 30 minutes and cap of 40; the march and the six checker runs on the
+extracted column take that time.

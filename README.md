@@ -46,8 +46,9 @@ in all 16 places. Each figure in the table is given as *extracted / schematic*:
   tree with those names rewritten. The checker and the march were not run on the schematic of the final
   cell, because each takes about an hour at eight runs on 8 cores and the CI runs came first; their
   cells read "n.r." (not run). The schematic figures of an earlier cell are in the git history of this
-  file. The schematic column has had no wire loads since the column was drawn, so its
-  bitlines are lighter than the extracted column's.
+  file. The schematic column has had no wire loads since the column was drawn, so its bitlines are
+  lighter than the extracted column's, and this schematic is not the one with estimated wire loads that
+  the specification's style asks for.
 
 Both views are simulated by `signoff` in ngspice with the sequencer co-simulated in Icarus and the same
 seeds as CI. Corners: tt 1.20 V 27 C, ss 1.08 V -40 C, ss_hot 1.08 V 105 C, ff 1.32 V 105 C, sf 1.08 V
@@ -77,7 +78,7 @@ and flow, two planted faults and the datasheet.
 | VGND drift, every cell 0 (mV), project row (sleep_zeros) | 10 at ff |  |  |  | 1.035 / 1.324 |  |  |
 | VGND drift, every cell 1 (mV), project row (sleep_ones) | 10 at ff |  |  |  | 1.123 / 2.665 |  |  |
 
-Aims of the work that drew the column, beyond the limits: read access at most 4.0 ns (met, 3.862 ns at
+Aims of the work that drew the column, beyond the limits, on the extracted column: read access at most 4.0 ns (met, 3.862 ns at
 ss), split at least 150 mV (met, 157.9 mV at ss_hot in the checker and 154.7 mV at the worst of 30 seeds),
 wake-up at most 25 ns (met, 21.4 ns), write at most 1.8 ns at the worst of 30 seeds (missed: 1.889 ns at
 ss, seed 19; 1.386 ns at ss_hot) and power-down current at most 2.0 uA at ff (missed: 2.311 uA with the
@@ -119,10 +120,11 @@ the column in the same CI run ended SIGNOFF PASS:
 | Planted faults: footer gate on SLEEP instead of its buffer (column_split); lower capacitor on RBL (LVS) | 2 of 2 caught | passed |
 
 The same column bench on the schematic column gave 544.4 mV at ss and 508.4 mV at ss_hot (run
-`col_schematic`, `signoff sim signoff/knit_column.toml column --schematic`, with the schematic's cell
-names as above): the drawn wiring puts about 20 fF on each read bitline, which the schematic no longer
-carries. Each control input's capacitance for one column, from the extracted column at tt (`signoff sim
-signoff/knit_column.toml pins --corner tt`): RWL 5.49 fF, WWL 3.98 fF, WWLB 2.39 fF, PRE_N 4.97 fF,
+`col_schematic`, `signoff sim signoff/knit_column.toml column --schematic` on commit 60627f3, the same
+cell, with the schematic's cell names as above): the column's extracted netlist carries about 20 fF of
+wiring on each read bitline, which the schematic no longer has. Each control input's capacitance for one
+column, from the extracted column at tt (`signoff sim signoff/knit_column.toml pins --corner tt` on
+commit 60627f3): RWL 5.49 fF, WWL 3.98 fF, WWLB 2.39 fF, PRE_N 4.97 fF,
 SAE 11.96 fF and WDATA 4.12 fF. The sequencer's flow will use these as loads.
 
 ### Corner crossings
@@ -137,10 +139,10 @@ all-0 power-down current 2.534 uA (ff, 1.08 V) and 2.861 uA (ff, wcs passives), 
 
 A whole `.ci/run` in a fresh clone with an empty HOME on 8 cores took 4,408 s on commit b219b4e, and
 ended SIGNOFF FAIL on the march's time-out alone; after the time-outs were set from that run's times, it
-took 4,270 s on commit 33a2c6b and ended SIGNOFF PASS for the column and SIGNOFF OPEN for the macro. That is over the aim of 30 minutes and the
-cap of 40. The time goes to the macro's transistor benches on the extracted column: signoff starts the
+took 4,270 s on commit 33a2c6b and ended SIGNOFF PASS for the column and SIGNOFF OPEN for the macro.
+That is over the aim of 30 minutes and the cap of 40. The time goes to the macro's transistor benches on the extracted column: signoff starts the
 march and the six checker runs at once, and each took 51 to 60 minutes, simulating about 12 ns a minute
-with eight runs sharing the machine, against about 20 on the schematic in earlier CI runs. Beside and
+with eight runs sharing the machine, against 16 to 22 on the schematic before the column was drawn. Beside and
 after them, the slice's 60 mismatch runs took about 2 minutes each, the active and energy benches about
 10 and the sleep benches 6 to 11. pytest takes 20 s, and the column's sign-off (drawing, DRC, LVS,
 extraction, its split and rule benches and its two faults) under 3 minutes. `.ci/run` prints its own
