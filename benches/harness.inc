@@ -65,14 +65,15 @@ adrive [d_clk_en d_sleep_n d_wl_hold_n d_sae d_pre_n d_wwl_en d_rwl_en d_row3 d_
 .model drive_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
 
 * Buffer the sequencer outputs
-* Each cell is sized for its load: SAE carries 16 StrongARM tails, PRE_N 16 precharge drivers, each address
-* pin and RWL_EN about 29 um of gate, and WWL_EN 8 um. ROW and RWL_EN use one cell type, because the
-* decoder's read replica assumes that they arrive together.
+* Each cell is sized for its load: SAE carries 16 StrongARM tails, PRE_N 16 precharge drivers, and each address
+* pin and RWL_EN about 29 um of gate. ROW and RWL_EN use one cell type, because the decoder's read replica
+* assumes that they arrive together. WWL_EN drives the decoder's two write feet and 32 word-gate PMOS
+* directly, and takes the routed sequencer's own output cell for it (sg13g2_buf_8).
 xout_sleep SLEEP seq_sleep_n vddo 0 sg13g2_inv_2
 xout_wl_hold WL_HOLD seq_wl_hold_n vddo 0 sg13g2_inv_2
 xout_sae SAE seq_sae vddo_sae 0 sg13g2_buf_8
 xout_pre_n PRE_N seq_pre_n vddo_pre 0 sg13g2_buf_4
-xout_wwl_en WWL_EN seq_wwl_en vddo 0 sg13g2_buf_4
+xout_wwl_en WWL_EN seq_wwl_en vddo 0 sg13g2_buf_8
 xout_rwl_en RWL_EN seq_rwl_en vddo 0 sg13g2_buf_4
 xout_row0 ROW0 seq_row0 vddo 0 sg13g2_buf_4
 xout_row1 ROW1 seq_row1 vddo 0 sg13g2_buf_4

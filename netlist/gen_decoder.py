@@ -13,15 +13,13 @@ SIZE = {
     "pre_p": 6.0, "pre_n": 4.0,
     "sel_p": 4.5, "sel_n": 2.0,
     "word_p": 1.0, "read_n": 3.0, "write_n": 2.0,
-    "read_foot": 14.0, "write_foot": 16.0,
+    "read_foot": 14.0, "write_foot": 20.0,
     "rwl_p": 10.0, "rwl_n": 2.0,
     "wwl_p": 10.0, "wwl_n": 2.0,
-    "header": 40.0, "header_l": 0.5,
-    "wwlb_p": 0.6, "wwlb_n": 3.0, "wwlb_foot": 20.0, "wwlb_hold": 14.0,
+    "read_header": 40.0, "write_header": 80.0, "header_l": 0.5,
+    "wwlb_p": 0.6, "wwlb_n": 6.0, "wwlb_foot": 28.0, "wwlb_hold": 24.0,
     "hold_p": 2.0, "hold_p_l": 0.2, "hold_n": 1.0,
     "read_drv_p": 12.0, "read_drv_n": 6.0, "read_scale": 2.0,
-    "write_buf_p": 2.0, "write_buf_n": 6.0,
-    "write_drv_p": 24.0, "write_drv_n": 6.0,
 }
 FINGER = 2.0           # widest finger, um
 
@@ -94,29 +92,27 @@ def build(s):
     out.append(nmos("drv_readn", "read_enable", r3, "VGND", s["read_drv_n"], "enable fall, not timed"))
     out.append("")
 
-    out.append("* write enable buffer")
-    out.append("* A write registers its row two periods before WWL_EN rises, so the write enable")
-    out.append("* needs no replica of the decode path.")
-    out.append(pmos("buf_writep", "write_enable_n", "WWL_EN", "VDD", s["write_buf_p"], "enable fall, not timed"))
-    out.append(nmos("buf_writen", "write_enable_n", "WWL_EN", "VGND", s["write_buf_n"], "drives the enable driver"))
-    out.append(pmos("drv_writep", "write_enable", "write_enable_n", "VDD", s["write_drv_p"], "32 word gates and two feet"))
-    out.append(nmos("drv_writen", "write_enable", "write_enable_n", "VGND", s["write_drv_n"], "enable fall, not timed"))
-    out.append("")
-
     out.append("* shared feet and headers")
     out.append("* Share the enable NMOS of the word gates and the WL_HOLD PMOS of the line drivers")
     out.append("* among the 16 rows. The read replica and the write's two periods of address setup")
     out.append("* keep two rows from being enabled at once.")
     out.append(nmos("read_foot", "read_foot", "read_enable", "VGND", s["read_foot"], "one read gate at a time"))
-    out.append(nmos("write_foot", "write_foot", "write_enable", "VGND", s["write_foot"], "one write gate at a time"))
-    out.append(pmos("read_header", "read_supply", "WL_HOLD", "VDD", s["header"],
+    out.append("* WWL_EN drives the write feet and word gates directly, without a buffer pair, to save two")
+    out.append("* stages of write time. A write registers its row two periods ahead, so it needs no replica,")
+    out.append("* and the sequencer holds WWL_EN low from an always-on cell through power-down.")
+    out.append(nmos("write_foot", "write_foot", "WWL_EN", "VGND", s["write_foot"],
+                    "one write gate at a time, a fifth of the NAND's resistance"))
+    out.append(pmos("read_header", "read_supply", "WL_HOLD", "VDD", s["read_header"],
                     "long channel, off through power-down", l=s["header_l"]))
-    out.append(pmos("write_header", "write_supply", "WL_HOLD", "VDD", s["header"],
-                    "long channel, off through power-down", l=s["header_l"]))
-    out.append(nmos("wwlb_foot", "wwlb_foot", "write_enable", "wwlb_hold", s["wwlb_foot"], "one WWLB at a time"))
+    out.append(pmos("write_header", "write_supply", "WL_HOLD", "VDD", s["write_header"],
+                    "long channel, off through power-down; twice the read's, so the written 1 sees full WWL sooner",
+                    l=s["header_l"]))
+    out.append(nmos("wwlb_foot", "wwlb_foot", "WWL_EN", "wwlb_hold", s["wwlb_foot"],
+                    "one WWLB at a time, keeps WWLB ahead of WWL at ff"))
     out.append("* Stack two hold devices, because the footered gates above them float up in power-down.")
-    out.append(nmos("wwlb_hold", "wwlb_hold", "hold_n", "wwlb_hold2", s["wwlb_hold"], "stacked pair"))
-    out.append(nmos("wwlb_hold2", "wwlb_hold2", "hold_n", "VSS", s["wwlb_hold"], "stacked pair"))
+    out.append(nmos("wwlb_hold", "wwlb_hold", "hold_n", "wwlb_hold2", s["wwlb_hold"],
+                    "stacked pair, wide for the WWLB lead"))
+    out.append(nmos("wwlb_hold2", "wwlb_hold2", "hold_n", "VSS", s["wwlb_hold"], "stacked pair, wide for the WWLB lead"))
     out.append(pmos("inv_holdp", "hold_n", "WL_HOLD", "VDD", s["hold_p"], "long channel, off through power-down",
                     l=s["hold_p_l"]))
     out.append(nmos("inv_holdn", "hold_n", "WL_HOLD", "VSS", s["hold_n"], "not timed"))
@@ -132,7 +128,8 @@ def build(s):
         out.append(nmos(f"sel{r}nb", sel, f"high_n{hi}", "VGND", s["sel_n"], "drops the old row"))
         for kind in ("read", "write"):
             y = f"{kind}_n{r}"
-            out.append(pmos(f"{kind}{r}pa", y, f"{kind}_enable", "VDD", s["word_p"], "holds high while the enable is low"))
+            enable = "read_enable" if kind == "read" else "WWL_EN"
+            out.append(pmos(f"{kind}{r}pa", y, enable, "VDD", s["word_p"], "holds high while the enable is low"))
             out.append(pmos(f"{kind}{r}pb", y, sel, "VDD", s["word_p"], "holds high while the enable is low"))
             note = "drives the RWL stage" if kind == "read" else "slower than WWLB, on purpose"
             out.append(nmos(f"{kind}{r}n", y, sel, f"{kind}_foot", s[f"{kind}_n"], note))
@@ -142,10 +139,11 @@ def build(s):
         out.append(pmos(f"wwl{r}p", f"WWL{r}", f"write_n{r}", "write_supply", s["wwl_p"], "16 access gates and the line"))
         out.append(nmos(f"wwl{r}na", f"WWL{r}", f"write_n{r}", "VSS", s["wwl_n"], "fall is not timed"))
         out.append(nmos(f"wwl{r}nb", f"WWL{r}", "WL_HOLD", "VSS", s["wwl_n"], "holds WWL low"))
-        out.append(pmos(f"wwlb{r}pa", f"WWLB{r}", "write_enable", "VDD", s["wwlb_p"], "rise is not timed"))
+        out.append(pmos(f"wwlb{r}pa", f"WWLB{r}", "WWL_EN", "VDD", s["wwlb_p"], "rise is not timed"))
         out.append(pmos(f"wwlb{r}pb", f"WWLB{r}", sel, "VDD", s["wwlb_p"], "rise is not timed"))
         out.append(pmos(f"wwlb{r}pc", f"WWLB{r}", "hold_n", "VDD", s["wwlb_p"], "holds WWLB high"))
-        out.append(nmos(f"wwlb{r}n", f"WWLB{r}", sel, "wwlb_foot", s["wwlb_n"], "16 cut gates, ahead of WWL"))
+        out.append(nmos(f"wwlb{r}n", f"WWLB{r}", sel, "wwlb_foot", s["wwlb_n"],
+                            "16 cut gates, three times the write NAND, ahead of WWL"))
         out.append("")
 
     across = len(COLUMNS) * COLUMN_PITCH
@@ -164,8 +162,8 @@ def build(s):
         for k in range(4):
             out.append(f"C{half}{k} {half}_n{k} VSS {wire(down)}")
     out.append(f"Cread_replica read_replica2 VSS {wire(down)}")
-    for kind in ("read", "write"):
-        out.append(f"C{kind}_enable {kind}_enable VSS {wire(down)}")
+    out.append(f"Cread_enable read_enable VSS {wire(down)}")
+    out.append(f"Cwrite_enable WWL_EN VSS {wire(down)}")
     out.append("")
     out.append(".ends knit_decoder")
     return "\n".join(out) + "\n"
