@@ -13,4 +13,5 @@ reset for the silicon.
 
 The sequencer testbench that showed this was run in Icarus during development and is not in the
 repository. ``tests/test_sequencer.py`` checks that no output is unknown once the sequencer has left reset and
-woken. The reset test that fails on any unknown output, and the self-checking sequencer bench, are pending.
+woken. The reset test (``benches/sequencer_reset.sv``, row ``sequencer_reset``) asserts RST_N from X with
+CLK stopped and checks every output bit for X or Z straight after the reset edge.
