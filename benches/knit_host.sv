@@ -6,11 +6,12 @@
 `timescale 1ns / 100ps
 
 // Choose the program at compile time with PROGRAM_MARCH, PROGRAM_CHECKER, PROGRAM_MISMATCH, PROGRAM_ACTIVE,
-// PROGRAM_ENERGY or PROGRAM_SLEEP. The plusargs +hold1_ns=N, +hold2_ns=N and +idle_word=HEX override the parameters.
+// PROGRAM_ENERGY, PROGRAM_SLEEP or PROGRAM_REFERENCE. The plusargs +hold1_ns=N, +hold2_ns=N and +idle_word=HEX override the parameters.
 module knit_host #(
-    // Stands for the sequencer's clock tree and clock-to-output delay (0.4 ns) until the routed flow gives a
-    // figure, plus 0.1 ns because the host can see a clock edge up to one 100 ps time step early.
-    parameter realtime OUTPUT_DELAY = 0.5,
+    // The routed sequencer's clock tree and register at the slow Liberty corner, 0.69 ns to the slowest
+    // register output (flow.clock_to_register_ns), rounded up to 0.75 ns, plus 0.1 ns because the
+    // host can see a clock edge up to one 100 ps time step early. The harness simulates the output cells.
+    parameter realtime OUTPUT_DELAY = 0.85,
     parameter int HOLD1_NS = 60,
     parameter int HOLD2_NS = 40,
     parameter logic [15:0] IDLE_WORD = 16'h0000
@@ -265,6 +266,15 @@ module knit_host #(
         wake_from_reset();
         for (int target = 0; target < 4; target++) write_row(target, checkerboard(target, 1'b0));
         for (int target = 0; target < 4; target++) read_row(target);
+`elsif PROGRAM_REFERENCE
+        // Write both values into rows whose addresses differ in every bit, then read them alternately, so that
+        // every read moves all four address lines and the second and third reads change every SENSE bit.
+        wake_from_reset();
+        write_row(5, 16'hFFFF);
+        write_row(10, 16'h0000);
+        read_row(5);
+        read_row(10);
+        read_row(5);
 `elsif PROGRAM_SLEEP
         // Hold power-down under reset, where WDATA is parked as on every power-down entry
         #(hold1_ns);
