@@ -4,12 +4,13 @@ SHELL := /bin/bash
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PROGRAMS := march checker mismatch active energy sleep
 VVP := $(PROGRAMS:%=build/cosim/%.vvp)
 HOST_SOURCES := benches/knit_host.sv rtl/knit_sequencer.sv
 
-.PHONY: all netlist benches cosim layout sim test pytest signoff write-margin crossings clean
+.PHONY: all netlist benches cosim layout sim test pytest signoff write-margin crossings flow flow-pins temperature figures clean
 
 all: cosim
 
@@ -59,6 +60,27 @@ write-margin:
 # Run the shortest benches at the corner crossings into doc/corner_crossings.rst
 crossings: cosim layout
 	$(PYTHON) measure/crossings.py
+
+# Run the sequencer through the stock OpenROAD flow into build/flow and time it
+flow:
+	FLOW_HOME=$(FLOW_HOME) $(PYTHON) flow/run.py
+
+# Measure the decoder and footer inputs that the flow's constraints load the sequencer with
+flow-pins:
+	@mkdir -p build/pins
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/pins/.spiceinit
+	echo "set num_threads=1" >> build/pins/.spiceinit
+	set -o pipefail; cd build/pins && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 ngspice -b $(CURDIR)/flow/input_pins.sp | grep '_ff '
+
+# Sweep the model bench over temperature at ss for the datasheet
+temperature: cosim layout
+	signoff sim signoff/knit_rail.toml model --corner ss --at temp=-40,-10,20,50,80,105 -j 3 --out build/signoff/temperature
+
+# Rewrite the datasheet's plots and result tables from build/signoff/knit_rail and the sweep
+figures:
+	$(PYTHON) -m pip install -q -r doc/figures/requirements.txt
+	$(PYTHON) doc/figures/datasheet_plots.py build/signoff/knit_rail --sweep build/signoff/temperature
+	$(PYTHON) doc/datasheet_tables.py build/signoff/knit_rail --run "$(RUN)"
 
 clean:
 	rm -rf build spec

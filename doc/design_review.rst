@@ -112,13 +112,15 @@ the extracted column. Where a covering part is not built yet, the row says so an
      - The co-simulation host delays every sequencer output by 0.5 ns, an estimate of 0.4 ns for the clock tree
        and clock-to-output delay until the routed flow gives a figure, plus 0.1 ns for the host's 100 ps time
        step.
-     - Checker ``read_access_ns``, mismatch ``write_ns``. The flow's own output delay is pending.
+     - Checker ``read_access_ns``, mismatch ``write_ns``. The routed flow (``flow`` bench) now gives 0.69 ns
+       from CLK to the slowest register output at the slow corner, and the host delays the lines by 0.85 ns,
+       with the output cells simulated after it; the write row is then missed at ss (row 17).
    * - 16
      - A write requested on the same edge as power-down is lost if SLEEP_REQ is tested first.
      - medium
      - REQ wins, and power-down follows at the end of the access.
-     - ``tests/test_sequencer.py`` in Icarus, which also catches a planted patch that lets power-down win. The
-       self-checking sequencer bench is pending.
+     - ``tests/test_sequencer.py`` in Icarus, which also catches a planted patch that lets power-down win, and
+       the sequencer bench (``sequencer_bench`` row), which requests accesses on the power-down edge.
    * - 17
      - WWL_EN reaches the write word gates through a copy of the complement, predecode and select stages
        that only RWL_EN needs, since the write row is registered two periods before WWL_EN rises. The write
@@ -131,7 +133,10 @@ the extracted column. Where a covering part is not built yet, the row says so an
        both corners; 8.3 ps at ff with wcs passives in ``make crossings``, also extracted) and
        ``wwl_other_max_mv`` (at most 2.43 mV: a write does not reach row 6, which the read before it left
        selected). Fourth and fifth attempts in the failure notes on write time; the fifth widened the
-       access device and inverter A's pull-down for the extracted column.
+       access device and inverter A's pull-down for the extracted column. When the benches took the
+       routed sequencer's 0.85 ns delay, the two inverters were removed and WWL_EN drives the write feet
+       directly (failure note "Write time, sixth attempt"); the write row is then missed at ss and stands
+       in ``signoff/pending``.
    * - 18
      - Power-down current was averaged under reset with WDATA at 0. After a write of FFFF every WBL stays at
        VDD, and the cells that hold 0 leak through their access devices.

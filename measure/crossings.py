@@ -105,7 +105,7 @@ def main(argv):
     if options.table:
         codes = [0 if (ROOT / folder(*job) / "spec" / "table.md").is_file() else 1 for job in jobs]
     else:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
             codes = list(pool.map(lambda job: simulate(*job), jobs))
     results = [(bench, corner, *result(bench, corner, code)) for (bench, corner), code in zip(jobs, codes)]
     TARGET.write_text(table(results))

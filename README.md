@@ -30,8 +30,16 @@ periphery and the read stacks in power-down while the latches stay supplied. A S
 
 ## Results
 
-The column is drawn (`layout/knit_column.py`), and every bench of the macro simulates the extracted column
-in all 16 places. Each figure in the table is given as *extracted / schematic*:
+The datasheet (`doc/datasheet.rst`) gives every row at every corner from the latest sign-off run, with
+the real-number model, the sequencer's flow and the plots. Only a `signoff run` whose last line reads
+SIGNOFF PASS is signed off, and the open items are in `signoff/pending`, which CI prints.
+
+### Extracted and schematic column
+
+The table below compares the two views of the column from the time it was drawn, before the routed
+sequencer existed, when the co-simulation host delayed the sequencer's lines by an estimated 0.5 ns
+(0.85 ns now, so the current figures of read access and write time are larger; see the datasheet). Each
+figure is given as *extracted / schematic*:
 
 - **extracted**: the sign-off run of CI, `signoff run signoff/knit_rail.toml` in a fresh clone with an empty
   HOME on 8 cores (`.ci/run`), on commit b219b4e, with the column extracted (capacitance only) and the
@@ -40,39 +48,35 @@ in all 16 places. Each figure in the table is given as *extracted / schematic*:
   That run's march ran past its time-out (see `doc/failures/bench-march-time-out.rst`), so the march's
   figure comes from the CI run of commit 33a2c6b, which differs from b219b4e only in time-outs.
 - **schematic**: `signoff sim signoff/knit_rail.toml mismatch sleep_zeros sleep_ones energy active
-  --schematic` on the same tree, run `rail_schematic`. The benches name cell nodes in their initial
-  conditions and probes as the extracted column flattens them (xcell5_q); the schematic nests them
-  (xcell5.q), and signoff takes the ignored initial condition as an error, so this run used a copy of the
-  tree with those names rewritten. The checker and the march were not run on the schematic of the final
-  cell, because each takes about an hour at eight runs on 8 cores and the CI runs came first; their
-  cells read "n.r." (not run). The schematic figures of an earlier cell are in the git history of this
-  file. The schematic column has had no wire loads since the column was drawn, so its bitlines are
-  lighter than the extracted column's, and this schematic is not the one with estimated wire loads that
-  the specification's style asks for.
+  --schematic` on the same tree (run `rail_schematic`), and `signoff sim signoff/knit_rail.toml checker
+  march --schematic -j 4` on commit 2349d2e, which has the same circuits and benches (run
+  `rail_schematic_final`). The benches name cell nodes in their initial conditions and probes as the
+  extracted column flattens them (xcell5_q); the schematic nests them (xcell5.q), and signoff takes the
+  ignored initial condition as an error, so these runs used a copy of the tree with those names
+  rewritten. The schematic column has had no wire loads since the column was drawn, so its bitlines are
+  lighter than the extracted column's (splits near twice as large), and this schematic is not the one
+  with estimated wire loads that the specification's style asks for.
 
 Both views are simulated by `signoff` in ngspice with the sequencer co-simulated in Icarus and the same
 seeds as CI. Corners: tt 1.20 V 27 C, ss 1.08 V -40 C, ss_hot 1.08 V 105 C, ff 1.32 V 105 C, sf 1.08 V
--40 C, fs 1.08 V 105 C. A blank cell is a corner at which the row is not specified. Every row is met at its
-corners on the extracted column except the stretch row of read energy, which gates nothing. The open
-items are in `signoff/pending`, which CI prints: the real-number model, the sequencer's bench, reset test
-and flow, two planted faults and the datasheet.
+-40 C, fs 1.08 V 105 C. A blank cell is a corner at which the row is not specified.
 
 | Row (bench) | Limit | tt | ss | ss_hot | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
-| Checkerboard and inverse, bit errors (march) | 0 | 0 / n.r. |  |  |  |  |  |
-| Checkerboard, bit errors (checker) | 0 | 0 / n.r. | 0 / n.r. | 0 / n.r. | 0 / n.r. | 0 / n.r. | 0 / n.r. |
-| Read access (ns) (checker) | 5.0 at ss | 3.499 / n.r. | 3.862 / n.r. | 3.848 / n.r. | 3.438 / n.r. | 3.645 / n.r. | 3.689 / n.r. |
-| Split at SAE, stored 1 (mV) (checker) | 100 at ss | 263.9 / n.r. | 210.3 / n.r. | 157.9 / n.r. | 259.5 / n.r. | 236.0 / n.r. | 196.8 / n.r. |
-| Split at SAE, stored 0 (mV) (checker) | 100 at ss | 346.4 / n.r. | 289.2 / n.r. | 201.3 / n.r. | 341.3 / n.r. | 313.1 / n.r. | 253.2 / n.r. |
+| Checkerboard and inverse, bit errors (march) | 0 | 0 / 0 |  |  |  |  |  |
+| Checkerboard, bit errors (checker) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| Read access (ns) (checker) | 5.0 at ss | 3.499 / 3.396 | 3.862 / 3.698 | 3.848 / 3.661 | 3.438 / 3.358 | 3.645 / 3.516 | 3.689 / 3.553 |
+| Split at SAE, stored 1 (mV) (checker) | 100 at ss | 263.9 / 558.6 | 210.3 / 517.7 | 157.9 / 504.0 | 259.5 / 538.9 | 236.0 / 537.0 | 196.8 / 504.6 |
+| Split at SAE, stored 0 (mV) (checker) | 100 at ss | 346.4 / 799.7 | 289.2 / 724.5 | 201.3 / 699.9 | 341.3 / 746.7 | 313.1 / 732.2 | 253.2 / 729.2 |
 | Read errors, 30 seeds (mismatch) | 0 at ss |  | 0 / 0 | 0 / 0 |  |  |  |
 | Write, worst of 30 seeds (ns) (mismatch) | 2.0 at ss |  | 1.889 / 1.648 | 1.386 / 1.296 |  |  |  |
-| Wake-up (ns) (checker) | 30 at ss | 21.0 / n.r. | 21.4 / n.r. | 21.4 / n.r. | 20.9 / n.r. | 21.2 / n.r. | 21.2 / n.r. |
-| Power-down current, checkerboard (uA) (checker) | 3.0 at ff | 0.067 / n.r. | 0.062 / n.r. | 0.123 / n.r. | 2.311 / n.r. | 0.010 / n.r. | 0.644 / n.r. |
-| Retention, bit errors (checker) | 0 | 0 / n.r. | 0 / n.r. | 0 / n.r. | 0 / n.r. | 0 / n.r. | 0 / n.r. |
+| Wake-up (ns) (checker) | 30 at ss | 21.0 / 20.9 | 21.4 / 21.2 | 21.4 / 21.2 | 20.9 / 20.9 | 21.2 / 21.0 | 21.2 / 21.1 |
+| Power-down current, checkerboard (uA) (checker) | 3.0 at ff | 0.067 / 0.068 | 0.062 / 0.065 | 0.123 / 0.123 | 2.311 / 2.321 | 0.010 / 0.010 | 0.644 / 0.647 |
+| Retention, bit errors (checker) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | Active power (mW) (active) | 0.4 at tt | 0.151 / 0.105 |  |  |  |  |  |
 | Read energy per word (pJ), stretch (energy) | 1.2 at tt | 2.11 / 1.44 |  |  |  |  |  |
-| WWL around wake-up (mV), project row (checker) | 100 | 0.13 / n.r. | 0.12 / n.r. | 0.11 / n.r. | 0.16 / n.r. | 0.45 / n.r. | 0.11 / n.r. |
-| VGND drift, power-down window (mV), project row (checker) | 10 | 0.004 / n.r. | 0.054 / n.r. | 0.006 / n.r. | 0.561 / n.r. | 0.001 / n.r. | 0.243 / n.r. |
+| WWL around wake-up (mV), project row (checker) | 100 | 0.13 / 0.14 | 0.12 / 0.11 | 0.11 / 0.11 | 0.16 / 0.15 | 0.45 / 1.46 | 0.11 / 0.11 |
+| VGND drift, power-down window (mV), project row (checker) | 10 | 0.004 / 0.005 | 0.054 / 0.022 | 0.006 / 0.008 | 0.561 / 0.770 | 0.001 / 0.002 | 0.243 / 0.329 |
 | Power-down current, every cell 0 (uA), project row (sleep_zeros) | 3.0 at ff |  |  |  | 2.861 / 2.865 |  |  |
 | Power-down current, every cell 1 (uA), project row (sleep_ones) | 3.0 at ff |  |  |  | 1.250 / 1.268 |  |  |
 | VGND drift, every cell 0 (mV), project row (sleep_zeros) | 10 at ff |  |  |  | 1.035 / 1.324 |  |  |
@@ -82,8 +86,9 @@ Aims of the work that drew the column, beyond the limits, on the extracted colum
 ss), split at least 150 mV (met, 157.9 mV at ss_hot in the checker and 154.7 mV at the worst of 30 seeds),
 wake-up at most 25 ns (met, 21.4 ns), write at most 1.8 ns at the worst of 30 seeds (missed: 1.889 ns at
 ss, seed 19; 1.386 ns at ss_hot) and power-down current at most 2.0 uA at ff (missed: 2.311 uA with the
-checkerboard, 2.861 uA with every cell at 0, 1.250 uA with every cell at 1). The five write attempts are
-in `doc/failures/` and `doc/write_margin.rst`.
+checkerboard, 2.861 uA with every cell at 0, 1.250 uA with every cell at 1). The five write attempts of
+that time are in `doc/failures/` and `doc/write_margin.rst`; a sixth, on the decoder, followed when the
+benches took the routed sequencer's delay, and the write row is now missed at ss (see the datasheet).
 
 Figures that no row judges, from the same extracted runs. The slice's worst of 30 seeds: WWLB leads WWL
 by at least 14.4 ps at ss and at ss_hot, and a write lifts no other row's WWL above 2.43 mV. The largest
@@ -125,28 +130,31 @@ cell, with the schematic's cell names as above): the column's extracted netlist 
 wiring on each read bitline, which the schematic no longer has. Each control input's capacitance for one
 column, from the extracted column at tt (`signoff sim signoff/knit_column.toml pins --corner tt` on
 commit 60627f3): RWL 5.49 fF, WWL 3.98 fF, WWLB 2.39 fF, PRE_N 4.97 fF,
-SAE 11.96 fF and WDATA 4.12 fF. The sequencer's flow will use these as loads.
+SAE 11.96 fF and WDATA 4.12 fF. The sequencer's flow loads its outputs with these.
 
 ### Corner crossings
 
-`make crossings` runs the slice and the all-0 power-down bench once, without mismatch, on the extracted
+`make crossings` (its last run is committed in d05e700) runs the slice and the all-0 power-down bench once, without mismatch, on the extracted
 column at slow and cold, fast and hot at low supply, and slow transistors with fast passives and the
-reverse. Every figure there meets its limit: write 0.908 to 1.685 ns, splits of at least 210.4 mV, the
-all-0 power-down current 2.534 uA (ff, 1.08 V) and 2.861 uA (ff, wcs passives), and WWLB ahead of WWL by
-8.3 ps at the least (ff, wcs passives). The table is `doc/corner_crossings.rst`.
+reverse, with the decoder of the sixth write attempt and the routed sequencer's 0.85 ns delay. Every
+figure there meets its limit: write 1.261 to 1.952 ns, splits of at least 209.5 mV, the all-0 power-down
+current 2.478 uA (ff, 1.08 V) and 2.780 uA (ff, wcs passives), and WWLB ahead of WWL by 14.1 ps at the
+least (ff, wcs passives). Without mismatch these do not show the write row's miss at ss, which only the
+worst seeds reach. The table is `doc/corner_crossings.rst`.
 
 ### Run times
 
-A whole `.ci/run` in a fresh clone with an empty HOME on 8 cores took 4,408 s on commit b219b4e, and
-ended SIGNOFF FAIL on the march's time-out alone; after the time-outs were set from that run's times, it
-took 4,270 s on commit 33a2c6b and ended SIGNOFF PASS for the column and SIGNOFF OPEN for the macro.
-That is over the aim of 30 minutes and the cap of 40. The time goes to the macro's transistor benches on the extracted column: signoff starts the
-march and the six checker runs at once, and each took 51 to 60 minutes, simulating about 12 ns a minute
-with eight runs sharing the machine, against 16 to 22 on the schematic before the column was drawn. Beside and
-after them, the slice's 60 mismatch runs took about 2 minutes each, the active and energy benches about
-10 and the sleep benches 6 to 11. pytest takes 20 s, and the column's sign-off (drawing, DRC, LVS,
-extraction, its split and rule benches and its two faults) under 3 minutes. `.ci/run` prints its own
-time at the end.
+The last whole `.ci/run` in a fresh clone with an empty HOME on 8 cores, on commit 0f09161, took 4,418 s
+in `make test` (74 minutes) and ended SIGNOFF PASS for the column and SIGNOFF OPEN for the macro, whose
+one open row is the write time at ss. That is over the aim of 30 minutes and the cap of 40. The time
+goes to the macro's transistor benches on the extracted column: signoff starts the march and the six
+checker runs at once, and each takes about an hour, simulating about 12 ns a minute with eight runs
+sharing the machine, against 16 to 22 on the schematic before the column was drawn. Beside and after
+them, the slice's 60 mismatch runs take about 2 minutes each, the active and energy benches about 10,
+the sleep benches 6 to 11, the model bench about 3 minutes a corner (six corners, and six more for its
+planted fault), the sequencer's flow about 2 minutes on two threads and its bench a few seconds. pytest
+takes 20 s, and the column's sign-off (drawing, DRC, LVS, extraction, its split and rule benches and its
+two faults) under 3 minutes. `.ci/run` prints its own time at the end.
 
 ## Using the macro
 
@@ -177,7 +185,8 @@ hold starts the first read on the seventh edge, 17.5 ns after the wake edge.
 ## Building and testing
 
 The project needs ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog 13, the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3 with numpy, pytest and the klayout module, and `signoff`, the project's sign-off tool. Only a run whose
+`$PDK_ROOT`, the stock OpenROAD flow with its ihp-sg13g2 platform at `$FLOW_HOME` (OpenROAD and Yosys), Python 3
+with numpy, pytest and the klayout module (matplotlib for the datasheet's plots), and `signoff`, the project's sign-off tool. Only a run whose
 last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
 | Command | What it does |
@@ -187,6 +196,9 @@ last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failur
 | `make cosim` | Compiles one Icarus program for each bench into `build/cosim/` |
 | `make layout` | Draws the column into `build/gds/knit_column.gds` with the kit's KLayout technology |
 | `make crossings` | Runs the slice and the power-down bench at the corner crossings and rewrites `doc/corner_crossings.rst` |
+| `make flow` | Runs the sequencer through the kit's stock OpenROAD flow into `build/flow` and times it at the slow and fast corners |
+| `make flow-pins` | Measures the decoder's and footer's input capacitance that the flow's constraints load the sequencer with |
+| `make figures` | Rewrites the datasheet's plots and result tables from a sign-off run and a temperature sweep (see the datasheet) |
 | `make write-margin` | Runs the cell's write-margin sweep over 30 seeds and rewrites `doc/write_margin.rst` |
 | `make netlist`, `make benches` | Rewrite the generated netlists and bench data from their generators |
 
@@ -199,8 +211,10 @@ CI runs `.ci/run`, which installs what the checks use and calls `make test`.
 | `netlist/` | Hand-written cell, column and footer; the decoder and the macro, written by the generators beside them |
 | `layout/` | The column's layout script and the project's own latch-up and wide-metal rule script |
 | `rtl/` | Sequencer |
+| `model/` | Real-number model of the macro and its parameter fit (the `model` bench) |
+| `flow/` | The sequencer's flow script, ORFS configuration and constraints |
 | `benches/` | Bench decks, the co-simulation host and harness, the slice and the checker's initial conditions |
 | `measure/` | Python measurement scripts that the benches call |
 | `tests/` | pytest tests of the measurement and rule scripts on synthetic runs and small layouts with known answers, and the planted faults |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review, write-margin record, corner crossings, design-failure notes, and the column picture with its script |
+| `doc/` | Datasheet with its tables' generator, design review, write-margin record, corner crossings, design-failure notes, and the plots and column picture with their scripts |
