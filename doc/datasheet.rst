@@ -271,7 +271,9 @@ The sign-off run ends SIGNOFF OPEN, with one binding row missed:
   0.5 ns for the sequencer's lines, and is missed since they take the routed sequencer's 0.85 ns. The
   decoder's write path was shortened by about 0.1 ns in the sixth attempt on this row, and what remains
   is the cell's flip of a written 1, whose Q settles at the access device's follower level just above
-  VDD/2. The attempts are recorded in the design-failure notes on write time.
+  VDD/2. A longer access device meets the row, but raises the power-down current with every cell at 0
+  above 3 uA while WBL rests at VGND in power-down. The attempts are recorded in the design-failure notes
+  on write time.
 
 These are printed but gate nothing, or are aims beyond the limits:
 

@@ -88,7 +88,9 @@ wake-up at most 25 ns (met, 21.4 ns), write at most 1.8 ns at the worst of 30 se
 ss, seed 19; 1.386 ns at ss_hot) and power-down current at most 2.0 uA at ff (missed: 2.311 uA with the
 checkerboard, 2.861 uA with every cell at 0, 1.250 uA with every cell at 1). The five write attempts of
 that time are in `doc/failures/` and `doc/write_margin.rst`; a sixth, on the decoder, followed when the
-benches took the routed sequencer's delay, and the write row is now missed at ss (see the datasheet).
+benches took the routed sequencer's delay, and the write row is now missed at ss (see the datasheet). A
+seventh, a longer access device, met the write row but not the all-0 power-down current, and was not kept
+(failure note "Write time, seventh attempt").
 
 Figures that no row judges, from the same extracted runs. The slice's worst of 30 seeds: WWLB leads WWL
 by at least 14.4 ps at ss and at ss_hot, and a write lifts no other row's WWL above 2.43 mV. The largest
@@ -154,7 +156,8 @@ them, the slice's 60 mismatch runs take about 2 minutes each, the active and ene
 the sleep benches 6 to 11, the model bench about 3 minutes a corner (six corners, and six more for its
 planted fault), the sequencer's flow about 2 minutes on two threads and its bench a few seconds. pytest
 takes 20 s, and the column's sign-off (drawing, DRC, LVS, extraction, its split and rule benches and its
-two faults) under 3 minutes. `.ci/run` prints its own time at the end.
+two faults) under 3 minutes. `.ci/run` prints its own time at the end. The failure note "CI over its time cap" gives
+the cost of each access on the extracted column and why a longer analog step cannot be taken.
 
 ## Using the macro
 
