@@ -46,7 +46,7 @@ def netlist():
     ]
     for row in ROWS:
         lines.append(f"xrwl{row}_other VSS RWL{row} VSS VSS sg13_lv_nmos w=4.5u l=2u")
-        lines.append(f"xwwl{row}_other VSS WWL{row} VSS VSS sg13_lv_nmos w=12u l=0.2u")
+        lines.append(f"xwwl{row}_other VSS WWL{row} VSS VSS sg13_lv_nmos w=15u l=0.3u")
         lines.append(f"xwwlb{row}_other VSS WWLB{row} VSS VSS sg13_lv_nmos w=2.25u l=0.13u")
 
     # Add the other columns' Metal3 once the decoder netlist leaves it to the drawn column

@@ -221,8 +221,9 @@ module sequencer_bench;
                 if (sleep !== 1'b0 || wl_hold !== 1'b0) wrong = {wrong, " SLEEP or WL_HOLD high"};
                 if (row !== access_row) wrong = {wrong, $sformatf(" ROW %0d", row)};
                 if (access_write) begin
-                    if ({rwl_en, sae, pre_n} !== 3'b000) wrong = {wrong, " RWL_EN, SAE or PRE_N high"};
+                    if ({rwl_en, sae} !== 2'b00) wrong = {wrong, " RWL_EN or SAE high"};
                     if (wwl_en !== (count == 2)) wrong = {wrong, $sformatf(" WWL_EN %b", wwl_en)};
+                    if (pre_n !== (count < 3)) wrong = {wrong, $sformatf(" PRE_N %b", pre_n)};
                     if (wdata !== access_word) wrong = {wrong, $sformatf(" WDATA %h", wdata)};
                 end else begin
                     if (wwl_en !== 1'b0) wrong = {wrong, " WWL_EN high"};

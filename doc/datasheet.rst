@@ -20,9 +20,8 @@ Features
 
 - 16 x 16 bits, one word a row, no column multiplexer
 - Read access of at most 4.28 ns at ss, 1.08 V, at -40 C and 105 C, against 5 ns, with every bit correct
-- Write within 1.68 ns over 30 mismatch seeds at ss_hot, and within 2.10 ns at ss, where the 2 ns limit
-  is missed by five of the 30 seeds
-- Power-down current of at most 2.78 uA at ff, 1.32 V, 105 C, in the worst data state, with the data kept
+- Write within 1.90 ns over 30 mismatch seeds at ss and within 1.66 ns at ss_hot, against 2 ns
+- Power-down current below 2.4 uA at ff, 1.32 V, 105 C, in every data state, with the data kept
 - First correct read 21.8 ns after the wake edge at ss
 - One access each 10 ns (four periods of the 400 MHz clock), back to back
 
@@ -114,7 +113,7 @@ REQ, WE, ADDR and DIN until the edge that takes them.
    * - 1
      - 0.0 ns
      - PRE_N rises, the latch inputs are released, RWL_EN rises
-     - PRE_N stays low, WDATA is registered onto WBL
+     - PRE_N rises, WDATA is registered onto WBL
    * - 2
      - 2.5 ns
      - RWL_EN falls, SAE rises
@@ -126,7 +125,7 @@ REQ, WE, ADDR and DIN until the edge that takes them.
    * - 4
      - 7.5 ns
      - SAE and PRE_N fall
-     - WWL_EN falls, PRE_N stays low
+     - WWL_EN and PRE_N fall
 
 Read access is measured from CLK at 50 % on the phase-1 edge to SENSE at 50 %, worst over the 16 bits,
 with every bit changing. DOUT is loaded on the edge that ends phase 3, 7.5 ns after the read edge, which
@@ -135,8 +134,9 @@ READY is high again. Write time is measured from CLK at 50 % on the phase-3 edge
 written cell have crossed VDD/2.
 
 To enter power-down, raise SLEEP_REQ while the macro is idle. If REQ and SLEEP_REQ are sampled high on the
-same edge, the access runs first and power-down follows when it ends. WDATA is cleared on entry, so every
-WBL rests low, which leaks least through the access devices of cells that hold 0. Once ASLEEP is high you
+same edge, the access runs first and power-down follows when it ends. WDATA is cleared on entry, and with
+PRE_N low the write driver's pull-down is off, so every WBL floats and settles where its access devices
+leak least. Once ASLEEP is high you
 can stop CLK low. To wake, restart CLK and lower SLEEP_REQ. The edge that samples SLEEP_REQ low (W0) turns
 the footer on, the word lines are released two periods later, READY rises after W6, and a REQ that you
 hold starts the first read at W7, 17.5 ns after W0. Wake-up is measured from W0 to the last SENSE bit of
@@ -264,16 +264,11 @@ the temperature sweep named under the second plot.
 What is not met or not checked
 ------------------------------
 
-The sign-off run ends SIGNOFF OPEN, with one binding row missed:
-
-- Write time at ss (1.08 V, -40 C) is 2.102 ns at the worst of 30 seeds (seed 26),
-  against 2.0 ns; at ss_hot it is 1.677 ns. The row was met (1.889 ns) while the benches assumed
-  0.5 ns for the sequencer's lines, and is missed since they take the routed sequencer's 0.85 ns. The
-  decoder's write path was shortened by about 0.1 ns in the sixth attempt on this row, and what remains
-  is the cell's flip of a written 1, whose Q settles at the access device's follower level just above
-  VDD/2. A longer access device meets the row, but raises the power-down current with every cell at 0
-  above 3 uA while WBL rests at VGND in power-down. The attempts are recorded in the design-failure notes
-  on write time.
+Every binding row is met. Write time was the last row to be met: at ss (1.08 V, -40 C) it is 1.895 ns
+at the worst of 30 seeds (seed 2), after the cell's access device was lengthened and the write driver's
+pull-down footed by PRE_N, so that WBL floats in power-down (design-failure note on the seventh write
+attempt). The whole CI run takes longer than its aim of 30 minutes and its cap of 40, which the README's
+run times explain.
 
 These are printed but gate nothing, or are aims beyond the limits:
 

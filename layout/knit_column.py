@@ -103,7 +103,7 @@ CELL_SHAPES = [
     ("Activ", 1.975, 1.58, 2.275, 1.88),
 
     # Access device: Q, xaccess (WWL), WBL shared at the top edge
-    ("Activ", 0.9, 2.87, 1.7, 3.75),
+    ("Activ", 0.7, 2.77, 1.7, 3.75),
 
     # Read stacks: VGND, data device, tail, word device, bitline shared at the top edge
     ("Activ", 2.875, 0.7, 3.025, 3.75),
@@ -133,7 +133,7 @@ CELL_SHAPES = [
     ("GatPoly", 2.215, 2.05, 2.515, 2.35),
 
     # WWL gate of xaccess
-    ("GatPoly", 0.72, 3.21, 2.07, 3.41),
+    ("GatPoly", 0.52, 3.11, 2.07, 3.41),
     ("GatPoly", 1.77, 3.085, 2.07, 3.385),
 
     # RWL gates of both word devices and their contact
@@ -184,7 +184,7 @@ CELL_SHAPES = [
 CELL_CONTACTS = [
     (0.8, 0.255), (0.8, 0.835), (0.8, 1.49), (0.775, 2.025),
     (2.0, 0.27), (2.0, 0.85), (2.125, 1.73),
-    (1.5, 3.02), (1.5, 3.6),
+    (1.5, 2.92), (1.5, 3.6),
     (2.95, 0.85), (2.95, 3.6), (3.75, 0.85), (3.75, 3.6),
     (2.36, 3.6),
     (1.17, 0.66), (1.55, 1.135), (2.365, 2.2), (1.92, 3.235), (4.51, 1.53), (4.12, 1.05),
@@ -451,8 +451,23 @@ def draw_drivers(sketch):
     sketch.box("pSD", -WELL_OVERHANG, -5.6, 0.05, -4.7)
 
     # Tie the sources to the rails
-    for x in (0.35, 1.91, 2.45, 4.13):
+    for x in (1.91, 2.45, 4.13):
         sketch.vwire("Metal1", x, -3.9, -3.4, 0.16)
+
+    # Foot the WBL pull-down with a PRE_N gate above it, drawn on the pull-down's source diffusion
+    # The diffusion stays narrow beside the end of the WDATA_B gate and widens above it for the VGND contact.
+    sketch.box("Activ", 0.2, -3.8, 0.46, -3.22)
+    sketch.box("Activ", 0.2, -3.22, 0.55, -2.9)
+    sketch.box("GatPoly", 0.02, -3.43, 0.95, -3.3)
+    sketch.box("GatPoly", 0.65, -3.43, 0.95, -2.84)
+    sketch.cut("Cont", 0.375, -3.06)
+    sketch.box("Metal1", 0.295, -3.3, 0.455, -2.93)
+    sketch.cut("Cont", 0.8, -2.99)
+    sketch.box("Metal1", 0.72, -3.12, 0.88, -1.84)
+    sketch.box("Metal1", 0.72, -2.16, 1.1, -1.84)
+
+    # Give the pull-down's floating source column the Metal1 area that the rules ask for
+    sketch.box("Metal1", 0.2, -4.3, 0.46, -3.8)
     sketch.hwire("Metal1", 0, PITCH, -6.39, 0.26)
     for x in (0.35, 1.91, 2.48, 4.10):
         sketch.vwire("Metal1", x, -6.39, -5.0, 0.16)

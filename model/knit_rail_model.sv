@@ -146,7 +146,8 @@ module knit_rail_model (
         write_word = WDATA;
         write_done = 1'b0;
         write_count++;
-        if (!awake() || RWL_EN !== 1'b0 || $isunknown(ROW) || $isunknown(WDATA)) begin
+        // A write needs PRE_N high, because it foots the column's WBL pull-down
+        if (!awake() || RWL_EN !== 1'b0 || PRE_N !== 1'b1 || $isunknown(ROW) || $isunknown(WDATA)) begin
             spoil_write(ROW);
         end else begin
             write_open = 1'b1;
@@ -158,7 +159,7 @@ module knit_rail_model (
 
     task automatic finish_write(int count);
         #(write_ns);
-        if (write_open && count == write_count && WWL_EN === 1'b1) begin
+        if (write_open && count == write_count && WWL_EN === 1'b1 && PRE_N === 1'b1) begin
             memory[write_row] = write_word;
             write_done = 1'b1;
         end

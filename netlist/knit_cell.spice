@@ -2,8 +2,9 @@
 .subckt knit_cell WBL WWL WWLB RWL RBL RBLB VDD VSS VGND
 
 * write port
-* L 0.2u sits on the reverse short-channel hump, so a written 1 reaches a higher level at ss -40 C than at L 0.13u
-xaccess WBL WWL Q VSS sg13_lv_nmos w=0.8u l=0.2u $ wide rather than long: lifts Q faster at ss -40 C, and leaks little with WBL parked low
+* The threshold falls with length past L 0.13u (reverse short-channel effect), so at L 0.3u a written 1
+* settles about 25 mV higher at ss -40 C than at L 0.2u
+xaccess WBL WWL Q VSS sg13_lv_nmos w=1u l=0.3u $ lifts Q above VDD/2 fast at ss -40 C, and leaks little with WBL floating in power-down
 
 * inverter A, skewed to a low trip point
 xpa QB Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ least device, highest threshold, loses to the pull-down at a weak written 1

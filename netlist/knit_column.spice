@@ -75,5 +75,8 @@ xsr_rst_nb SR_RESET SENSE VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ stacked pair of 
 xwd1_p WDATA_B WDATA VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ drives the output stage
 xwd1_n WDATA_B WDATA VGND VSS sg13_lv_nmos w=0.3u l=0.13u $ drives the output stage
 xwd2_p WBL WDATA_B VDD VDD sg13_lv_pmos w=1u l=0.13u $ full swing on about 15 fF of WBL within 0.2 ns
-xwd2_n WBL WDATA_B VGND VSS sg13_lv_nmos w=0.5u l=0.13u $ full swing on about 15 fF of WBL within 0.2 ns
+xwd2_n WBL WDATA_B WD_FOOT VSS sg13_lv_nmos w=0.5u l=0.13u $ full swing on about 15 fF of WBL within 0.2 ns
+* Open the pull-down only while PRE_N is high. WBL then floats in phase 4 and in power-down, where the sequencer
+* parks WDATA low, so the access devices of cells that hold 0 no longer drain VGND.
+xwd2_en WD_FOOT PRE_N VGND VSS sg13_lv_nmos w=0.26u l=0.13u $ drawn on the pull-down's source diffusion
 .ends knit_column

@@ -101,13 +101,15 @@ module knit_sequencer #(
                         ROW     <= ADDR;
                         READY   <= 1'b0;
                         if (WE) begin
+                            // Release precharge for a write too, because the column's WBL pull-down is footed by PRE_N
                             WDATA <= DIN;
+                            PRE_N <= 1'b1;
                         end else begin
                             PRE_N  <= 1'b1;
                             RWL_EN <= 1'b1;
                         end
                     end else if (SLEEP_REQ) begin
-                        // Park WBL low, because a high WBL leaks through every access device holding 0 to VSS.
+                        // Clear WDATA, so that WBL floats with the write driver off. A high WBL leaks through every access device holding 0.
                         state   <= POWER_DOWN;
                         WDATA   <= '0;
                         SLEEP   <= 1'b1;
@@ -138,10 +140,10 @@ module knit_sequencer #(
                     state  <= PHASE4;
                     READY  <= 1'b1;
                     WWL_EN <= 1'b0;
+                    PRE_N  <= 1'b0;
                     if (!writing) begin
                         DOUT  <= SENSE;
                         SAE   <= 1'b0;
-                        PRE_N <= 1'b0;
                     end
                 end
 

@@ -40,6 +40,7 @@ def test_pin_cases(tmp_path):
     assert "pins: failures=0" in lines
     assert any(line.startswith("pins: write then read passed, SENSE=a5c3") for line in lines)
     assert any(line.startswith("pins: short write pulse passed, SENSE=xxxx") for line in lines)
+    assert any(line.startswith("pins: write with precharge on passed, SENSE=xxxx") for line in lines)
     assert any(line.startswith("pins: read before VGND settles passed, SENSE=xxxx") for line in lines)
 
 

@@ -24,11 +24,14 @@ module model_pins_tb;
         end
     endtask
 
-    task automatic write(logic [3:0] target, logic [15:0] word, real width_ns);
+    // Run one write with precharge released, as the sequencer does, or held on
+    task automatic write(logic [3:0] target, logic [15:0] word, real width_ns, bit released = 1'b1);
         row = target;
         wdata = word;
+        pre_n = released;
         #2.5 wwl_en = 1'b1;
         #(width_ns) wwl_en = 1'b0;
+        pre_n = 1'b0;
         #2.5;
     endtask
 
@@ -66,6 +69,13 @@ module model_pins_tb;
 
         read(4'd4);
         expect_sense("other row intact", 16'h5A3C);
+
+        write(4'd4, 16'hC3A5, 2.0, 1'b0);
+        read(4'd4);
+        expect_sense("write with precharge on", 16'hxxxx);
+        write(4'd4, 16'h5A3C, 2.0);
+        read(4'd4);
+        expect_sense("row written again", 16'h5A3C);
 
         // Hold power-down, then read before and after VGND settles
         #5 wl_hold = 1'b1;

@@ -88,9 +88,9 @@ wake-up at most 25 ns (met, 21.4 ns), write at most 1.8 ns at the worst of 30 se
 ss, seed 19; 1.386 ns at ss_hot) and power-down current at most 2.0 uA at ff (missed: 2.311 uA with the
 checkerboard, 2.861 uA with every cell at 0, 1.250 uA with every cell at 1). The five write attempts of
 that time are in `doc/failures/` and `doc/write_margin.rst`; a sixth, on the decoder, followed when the
-benches took the routed sequencer's delay, and the write row is now missed at ss (see the datasheet). A
-seventh, a longer access device, met the write row but not the all-0 power-down current, and was not kept
-(failure note "Write time, seventh attempt").
+benches took the routed sequencer's delay, and the write row is now missed at ss (see the datasheet). The
+seventh, a longer access device with WBL floating in power-down, meets it (failure note "Write time,
+seventh attempt").
 
 Figures that no row judges, from the same extracted runs. The slice's worst of 30 seeds: WWLB leads WWL
 by at least 14.4 ps at ss and at ss_hot, and a write lifts no other row's WWL above 2.43 mV. The largest
