@@ -466,7 +466,7 @@ def draw_drivers(sketch):
     sketch.box("Metal1", 0.72, -3.12, 0.88, -1.84)
     sketch.box("Metal1", 0.72, -2.16, 1.1, -1.84)
 
-    # Give the pull-down's floating source column the Metal1 area that the rules ask for
+    # Give the contact column between the two pull-down gates the Metal1 area that the rules ask for
     sketch.box("Metal1", 0.2, -4.3, 0.46, -3.8)
     sketch.hwire("Metal1", 0, PITCH, -6.39, 0.26)
     for x in (0.35, 1.91, 2.48, 4.10):

@@ -113,6 +113,7 @@ def block_events():
         for bit in range(BITS):
             lines[f"WDATA{bit}"][1].append((write.start, write.value))
         lines["WWL_EN"][1].extend([(write.enable_time, 1), (write.enable_time + PERIOD, 0)])
+        lines["PRE_N"][1].extend([(write.start, 1), (write.enable_time + PERIOD, 0)])
 
     # Settle each read's address two periods ahead of its enable, on the edge that ends the last read's phase 2
     for read in block_reads():
