@@ -230,8 +230,8 @@ abut at that pitch, so the array with its periphery spans 83.2 x 78.2 um before 
 which are not drawn. The cells are mirrored in pairs that share supply and bitline contacts, and the two
 3.6 x 3.6 um MIM coupling capacitors are stacked in the periphery. The column is clean in the kit's DRC
 and matches its netlist in LVS. Each control input of one column, from the extracted column at tt
-(``signoff sim signoff/knit_column.toml pins --corner tt`` on commit 60627f3, the same drawn column): RWL
-5.49 fF, WWL 3.98 fF, WWLB 2.39 fF, PRE_N 4.97 fF, SAE 11.96 fF and WDATA 4.12 fF.
+(``signoff sim signoff/knit_column.toml pins --corner tt`` on commit 111d5ed): RWL 5.49 fF, WWL 3.32 fF,
+WWLB 2.34 fF, PRE_N 5.97 fF, SAE 11.96 fF and WDATA 4.12 fF.
 
 Plots
 -----

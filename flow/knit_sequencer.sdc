@@ -18,10 +18,11 @@ set_timing_derate -late 1.05
 set macro_outputs [get_ports {ROW[*] RWL_EN WWL_EN PRE_N SAE WDATA[*] SLEEP WL_HOLD}]
 
 # Load the column inputs with the extracted column's pin capacitance at tt, 16 columns on
-# PRE_N and SAE and one on each WDATA bit (signoff sim signoff/knit_column.toml pins --corner tt,
-# commit 2349d2e: PRE_N 4.97 fF, SAE 11.96 fF, WDATA 4.12 fF)
+# PRE_N and SAE and one on each WDATA bit (signoff sim signoff/knit_column.toml pins --corner tt:
+# SAE 11.96 fF and WDATA 4.12 fF on commit 2349d2e, PRE_N 5.97 fF on commit 111d5ed, where PRE_N
+# also gates the foot of the write driver's pull-down)
 set_load 0.19136 [get_ports SAE]
-set_load 0.07952 [get_ports PRE_N]
+set_load 0.09552 [get_ports PRE_N]
 set_load 0.00412 [get_ports {WDATA[*]}]
 
 # Load the decoder and footer inputs with their schematics' switching capacitance at tt,

@@ -131,8 +131,8 @@ The same column bench on the schematic column gave 544.4 mV at ss and 508.4 mV a
 cell, with the schematic's cell names as above): the column's extracted netlist carries about 20 fF of
 wiring on each read bitline, which the schematic no longer has. Each control input's capacitance for one
 column, from the extracted column at tt (`signoff sim signoff/knit_column.toml pins --corner tt` on
-commit 60627f3): RWL 5.49 fF, WWL 3.98 fF, WWLB 2.39 fF, PRE_N 4.97 fF,
-SAE 11.96 fF and WDATA 4.12 fF. The sequencer's flow loads its outputs with these.
+commit 111d5ed, with the seventh attempt's cell and write driver): RWL 5.49 fF, WWL 3.32 fF, WWLB 2.34 fF,
+PRE_N 5.97 fF, SAE 11.96 fF and WDATA 4.12 fF. The sequencer's flow loads its outputs with these.
 
 ### Corner crossings
 
