@@ -12,8 +12,9 @@ from gen_rail import (COLUMN_PITCH, COLUMN_WIRES, COLUMNS, PIN_RUN, ROWS, SHARED
 IDLE_ROW = 6
 OTHERS = len(COLUMNS) - 1
 
-# Control pin loads of one column at tt, fF
-COLUMN_PIN_LOAD = {"PRE_N": 3.0, "SAE": 8.5}
+# Control pin loads of one column at tt without its wiring, fF: the extracted column's pin capacitance
+# (`signoff sim signoff/knit_column.toml pins --corner tt`: PRE_N 5.97, SAE 11.96) less DRAWN_WIRE below
+COLUMN_PIN_LOAD = {"PRE_N": 3.32, "SAE": 7.06}
 
 # Wiring of one drawn column on each line that crosses it, fF
 # Taken from `signoff extract signoff/knit_column.toml knit_column` (capacitance only), summed over each net.
@@ -59,7 +60,7 @@ def netlist():
     lines += [
         "",
         "* Load the shared lines as the other columns and the wires do",
-        f"* One column puts {COLUMN_PIN_LOAD['PRE_N']:g} fF on PRE_N and {COLUMN_PIN_LOAD['SAE']:g} fF on SAE at tt.",
+        f"* One column's devices put {COLUMN_PIN_LOAD['PRE_N']:g} fF on PRE_N and {COLUMN_PIN_LOAD['SAE']:g} fF on SAE at tt.",
         f"* Each line runs {PIN_RUN:g} um from its pin at {WIRE_CAP:g} fF/um, then "
         + (f"{len(COLUMNS) * COLUMN_PITCH:g} um across the columns." if COLUMN_WIRES else f"across the other {OTHERS} drawn columns."),
     ]
