@@ -146,18 +146,18 @@ worst seeds reach. The table is `doc/corner_crossings.rst`.
 
 ### Run times
 
-The last whole `.ci/run` in a fresh clone with an empty HOME on 8 cores, on commit 0f09161, took 4,418 s
-in `make test` (74 minutes) and ended SIGNOFF PASS for the column and SIGNOFF OPEN for the macro, whose
-one open row is the write time at ss. That is over the aim of 30 minutes and the cap of 40. The time
-goes to the macro's transistor benches on the extracted column: signoff starts the march and the six
-checker runs at once, and each takes about an hour, simulating about 12 ns a minute with eight runs
-sharing the machine, against 16 to 22 on the schematic before the column was drawn. Beside and after
-them, the slice's 60 mismatch runs take about 2 minutes each, the active and energy benches about 10,
-the sleep benches 6 to 11, the model bench about 3 minutes a corner (six corners, and six more for its
-planted fault), the sequencer's flow about 2 minutes on two threads and its bench a few seconds. pytest
-takes 20 s, and the column's sign-off (drawing, DRC, LVS, extraction, its split and rule benches and its
-two faults) under 3 minutes. `.ci/run` prints its own time at the end. The failure note "CI over its time cap" gives
-the cost of each access on the extracted column and why a longer analog step cannot be taken.
+The last whole `.ci/run` timed alone, in a fresh clone with an empty HOME on 8 cores, on commit 97f8a43,
+took 43 min 43 s (2,619 s in `make test`) and ended SIGNOFF PASS for the column and for the macro. That is
+over the aim of 30 minutes and the cap of 40, and the time stays in `signoff/pending`. The run is bound by
+processor time: 306 minutes of it, 38 minutes on 8 cores even with no core idle. The time goes to the
+macro's transistor benches on the extracted column. signoff starts the march and the six checker runs at
+once; each checker run takes 28 to 32 minutes and the march 36. The slice's 60 mismatch runs take about
+50 s each on the eighth worker, then the active, energy and two sleep benches 7 to 8 minutes each, the
+model bench about 2 minutes a corner and its planted fault 3 minutes more, and the sequencer's flow about
+1.3 minutes. Packages, pytest (13 s), the co-simulation builds and the drawing take about 2 minutes, and
+the column's sign-off (drawing checks, extraction, its split and rule benches and its two faults) about 2
+more. `.ci/run` prints its own time at the end. The failure note "CI over its time cap" gives the cost of
+each access on the extracted column and why a longer analog step cannot be taken.
 
 ## Using the macro
 
