@@ -21,7 +21,7 @@ Features
 - 16 x 16 bits, one word a row, no column multiplexer
 - Read access of at most 4.28 ns at ss, 1.08 V, at -40 C and 105 C, against 5 ns, with every bit correct
 - Write within 1.90 ns over 30 mismatch seeds at ss and within 1.66 ns at ss_hot, against 2 ns
-- Power-down current below 2.4 uA at ff, 1.32 V, 105 C, in every data state, with the data kept
+- Power-down current of at most 2.43 uA at ff, 1.32 V, 105 C, in every data state, with the data kept
 - First correct read 21.8 ns after the wake edge at ss
 - One access each 10 ns (four periods of the 400 MHz clock), back to back
 
@@ -162,14 +162,14 @@ simulated at the corner.
 Read energy and power
 ^^^^^^^^^^^^^^^^^^^^^
 
-At typical, one read of a word takes 2.083 pJ from VDD, VP1, VP2 and CLK: 0.771 pJ in the decoder
-and word lines, 1.133 pJ in the 16 columns, 0.173 pJ from VP1 and VP2 into the read bitlines, and
-0.006 pJ at the clock pin. That is above the stretch goal of 1.2 pJ. The lines that the sequencer drives
-add 0.675 pJ (SAE 0.345 pJ, PRE_N 0.161 pJ, the rest 0.169 pJ), 2.758 pJ in all (energy bench). With
-reads and writes alternating at 100 MHz, the macro takes 0.138 mW, and 0.193 mW with the sequencer's
-lines (active bench), against 0.4 mW. The sequencer itself takes 3.34 mW at 400 MHz by the flow's
-estimate at the typical Liberty corner, with every input toggling on a tenth of the periods, which the
-active-power row excludes.
+At typical, one read of a word takes 2.078 pJ from VDD, VP1, VP2 and CLK: 0.771 pJ in the decoder
+and word lines, 1.129 pJ in the 16 columns, 0.172 pJ from VP1 and VP2 into the read bitlines, and
+0.006 pJ at the clock pin; the footer's share is below 0.1 fJ. That is above the stretch goal of 1.2 pJ.
+The lines that the sequencer drives add 0.694 pJ (SAE 0.345 pJ, PRE_N 0.180 pJ, the rest 0.169 pJ),
+2.772 pJ in all (energy bench). With reads and writes alternating at 100 MHz, the macro takes 0.154 mW,
+and 0.218 mW with the sequencer's lines (active bench), against 0.4 mW. The sequencer itself takes
+3.31 mW at 400 MHz by the flow's estimate at the typical Liberty corner, with every input toggling on a
+tenth of the periods, which the active-power row excludes.
 
 Real-number model
 -----------------
@@ -249,8 +249,8 @@ the temperature sweep named under the second plot.
 
    Read access and split against temperature at ss and 1.08 V, extracted slice and model, from
    ``signoff sim signoff/knit_rail.toml model --corner ss --at
-   temp=-40,-10,20,50,80,105`` (``make temperature``) on commit 84c1edb, whose read path is that of the
-   sign-off run.
+   temp=-40,-10,20,50,80,105`` (``make temperature``) on commit 11cf8f7, the commit of the sign-off
+   run.
 
 .. figure:: figures/mismatch_split.png
 
@@ -264,16 +264,22 @@ the temperature sweep named under the second plot.
 What is not met or not checked
 ------------------------------
 
-Every binding row is met. Write time was the last row to be met: at ss (1.08 V, -40 C) it is 1.895 ns
-at the worst of 30 seeds (seed 2), after the cell's access device was lengthened and the write driver's
-pull-down footed by PRE_N, so that WBL floats in power-down (design-failure note on the seventh write
-attempt). The whole CI run takes longer than its aim of 30 minutes and its cap of 40, which the README's
-run times explain.
+Every binding row is met, on the extracted column with the decoder and footer as schematics. Write time
+was the last row to be met: at ss (1.08 V, -40 C) it is 1.895 ns at the worst of 30 seeds (seed 2),
+after the cell's access device was lengthened and the write driver's pull-down footed by PRE_N, so that
+WBL floats in power-down (design-failure note on the seventh write attempt). The whole CI run takes
+longer than its aim of 30 minutes and its cap of 40 (43 min 43 s on 8 cores for commit 97f8a43), which
+the README's run times explain; that is listed as open.
 
-These are printed but gate nothing, or are aims beyond the limits:
+These are printed but gate nothing, or are aims that the work set itself beyond the limits:
 
-- Read energy is 2.083 pJ per word at typical, against the stretch goal of 1.2 pJ.
-- Power-down current at ff is below 3 uA in every data state but above the aim of 2 uA.
+- Read energy is 2.078 pJ per word at typical, against the stretch goal of 1.2 pJ.
+- Power-down current at ff is below 3 uA in every data state but above the aim of 2 uA: 2.422 uA with
+  the checkerboard, 2.268 uA with every cell at 0 and 1.263 uA with every cell at 1.
+- Read access at the slow corners is 4.273 ns (ss) and 4.280 ns (ss_hot), above the aim of 4.0 ns and
+  below the limit of 5.0 ns. It includes the 0.85 ns that the benches allow the sequencer's routed clock
+  tree and register.
+- Write time at ss is above the aim of 1.8 ns, as given above.
 
 These are not checked:
 

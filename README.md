@@ -36,72 +36,73 @@ SIGNOFF PASS is signed off, and the open items are in `signoff/pending`, which C
 
 ### Extracted and schematic column
 
-The table below compares the two views of the column from the time it was drawn, before the routed
-sequencer existed, when the co-simulation host delayed the sequencer's lines by an estimated 0.5 ns
-(0.85 ns now, so the current figures of read access and write time are larger; see the datasheet). Each
-figure is given as *extracted / schematic*:
+Each figure below is given as *extracted / schematic*:
 
-- **extracted**: the sign-off run of CI, `signoff run signoff/knit_rail.toml` in a fresh clone with an empty
-  HOME on 8 cores (`.ci/run`), on commit b219b4e, with the column extracted (capacitance only) and the
-  decoder and footer as schematics, because they are not drawn. This is the view that the sign-off
-  judges; signoff labels its rows "met on the schematic" because two of the three blocks are schematics.
-  That run's march ran past its time-out (see `doc/failures/bench-march-time-out.rst`), so the march's
-  figure comes from the CI run of commit 33a2c6b, which differs from b219b4e only in time-outs.
-- **schematic**: `signoff sim signoff/knit_rail.toml mismatch sleep_zeros sleep_ones energy active
-  --schematic` on the same tree (run `rail_schematic`), and `signoff sim signoff/knit_rail.toml checker
-  march --schematic -j 4` on commit 2349d2e, which has the same circuits and benches (run
-  `rail_schematic_final`). The benches name cell nodes in their initial conditions and probes as the
-  extracted column flattens them (xcell5_q); the schematic nests them (xcell5.q), and signoff takes the
-  ignored initial condition as an error, so these runs used a copy of the tree with those names
-  rewritten. The schematic column has had no wire loads since the column was drawn, so its bitlines are
-  lighter than the extracted column's (splits near twice as large), and this schematic is not the one
-  with estimated wire loads that the specification's style asks for.
+- **extracted**: the sign-off run of CI, `signoff run signoff/knit_rail.toml` in a fresh clone with an
+  empty HOME on 8 cores (`.ci/run`), on commit 11cf8f7, with the column extracted (capacitance only) in
+  all 16 places and the decoder and footer as schematics, because they are not drawn. This is the view
+  that the sign-off judges; signoff labels its rows "met on the schematic" because two of the three
+  blocks are schematics. It ended SIGNOFF PASS.
+- **schematic**: `signoff sim signoff/knit_rail.toml checker march mismatch sleep_zeros sleep_ones energy
+  active --schematic -j 4` on the same commit. The benches name cell nodes
+  in their initial conditions and probes as the extracted column flattens them (xcell5_q); the schematic
+  nests them (xcell5.q), and signoff takes the ignored initial condition as an error, so this run used a
+  copy of the tree with those names rewritten (failure note "Cell names in schematic runs"). The
+  schematic column has no wire loads since the column was drawn, so its bitlines are lighter than the
+  extracted column's (splits near twice as large), and this schematic is not the one with estimated wire
+  loads that the specification's style asks for.
 
-Both views are simulated by `signoff` in ngspice with the sequencer co-simulated in Icarus and the same
-seeds as CI. Corners: tt 1.20 V 27 C, ss 1.08 V -40 C, ss_hot 1.08 V 105 C, ff 1.32 V 105 C, sf 1.08 V
--40 C, fs 1.08 V 105 C. A blank cell is a corner at which the row is not specified.
+Both views are simulated by `signoff` in ngspice with the sequencer co-simulated in Icarus, the same
+seeds, and the host's 0.85 ns for the routed sequencer's clock tree and register. Corners: tt 1.20 V
+27 C, ss 1.08 V -40 C, ss_hot 1.08 V 105 C, ff 1.32 V 105 C, sf 1.08 V -40 C, fs 1.08 V 105 C. A blank
+cell is a corner at which the row is not specified; the mismatch rows give the worst of 30 seeds.
 
 | Row (bench) | Limit | tt | ss | ss_hot | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
 | Checkerboard and inverse, bit errors (march) | 0 | 0 / 0 |  |  |  |  |  |
 | Checkerboard, bit errors (checker) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| Read access (ns) (checker) | 5.0 at ss | 3.499 / 3.396 | 3.862 / 3.698 | 3.848 / 3.661 | 3.438 / 3.358 | 3.645 / 3.516 | 3.689 / 3.553 |
-| Split at SAE, stored 1 (mV) (checker) | 100 at ss | 263.9 / 558.6 | 210.3 / 517.7 | 157.9 / 504.0 | 259.5 / 538.9 | 236.0 / 537.0 | 196.8 / 504.6 |
-| Split at SAE, stored 0 (mV) (checker) | 100 at ss | 346.4 / 799.7 | 289.2 / 724.5 | 201.3 / 699.9 | 341.3 / 746.7 | 313.1 / 732.2 | 253.2 / 729.2 |
-| Read errors, 30 seeds (mismatch) | 0 at ss |  | 0 / 0 | 0 / 0 |  |  |  |
-| Write, worst of 30 seeds (ns) (mismatch) | 2.0 at ss |  | 1.889 / 1.648 | 1.386 / 1.296 |  |  |  |
-| Wake-up (ns) (checker) | 30 at ss | 21.0 / 20.9 | 21.4 / 21.2 | 21.4 / 21.2 | 20.9 / 20.9 | 21.2 / 21.0 | 21.2 / 21.1 |
-| Power-down current, checkerboard (uA) (checker) | 3.0 at ff | 0.067 / 0.068 | 0.062 / 0.065 | 0.123 / 0.123 | 2.311 / 2.321 | 0.010 / 0.010 | 0.644 / 0.647 |
+| Read access (ns) (checker) | 5.0 at ss, ss_hot | 3.900 / 3.794 | 4.273 / 4.114 | 4.280 / 4.095 | 3.854 / 3.779 | 4.146 / 4.022 | 4.152 / 4.015 |
+| Split at SAE, stored 1 (mV) (checker) | 100 at ss, ss_hot | 263.3 / 559.6 | 208.5 / 520.3 | 156.9 / 504.3 | 258.9 / 539.1 | 234.8 / 537.4 | 193.3 / 510.1 |
+| Split at SAE, stored 0 (mV) (checker) | 100 at ss, ss_hot | 346.1 / 799.6 | 291.1 / 725.8 | 200.0 / 702.0 | 340.3 / 747.2 | 311.1 / 731.0 | 250.5 / 734.6 |
+| Read errors, 30 seeds (mismatch) | 0 at ss, ss_hot |  | 0 / 0 | 0 / 0 |  |  |  |
+| Write, worst of 30 seeds (ns) (mismatch) | 2.0 at ss, ss_hot |  | 1.895 / 1.763 | 1.658 / 1.612 |  |  |  |
+| Split, least of 30 seeds, stored 1; stored 0 (mV) (mismatch) |  |  | 213.3 / 540.4; 279.1 / 733.4 | 148.4 / 502.1; 189.6 / 696.1 |  |  |  |
+| Wake-up (ns) (checker) | 30 at ss, ss_hot | 21.40 / 21.30 | 21.78 / 21.62 | 21.76 / 21.57 | 21.33 / 21.27 | 21.56 / 21.42 | 21.59 / 21.45 |
+| Power-down current, checkerboard (uA) (checker) | 3.0 at ff | 0.067 / 0.068 | 0.063 / 0.065 | 0.140 / 0.142 | 2.422 / 2.453 | 0.010 / 0.010 | 0.817 / 0.825 |
 | Retention, bit errors (checker) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| Active power (mW) (active) | 0.4 at tt | 0.151 / 0.105 |  |  |  |  |  |
-| Read energy per word (pJ), stretch (energy) | 1.2 at tt | 2.11 / 1.44 |  |  |  |  |  |
-| WWL around wake-up (mV), project row (checker) | 100 | 0.13 / 0.14 | 0.12 / 0.11 | 0.11 / 0.11 | 0.16 / 0.15 | 0.45 / 1.46 | 0.11 / 0.11 |
-| VGND drift, power-down window (mV), project row (checker) | 10 | 0.004 / 0.005 | 0.054 / 0.022 | 0.006 / 0.008 | 0.561 / 0.770 | 0.001 / 0.002 | 0.243 / 0.329 |
-| Power-down current, every cell 0 (uA), project row (sleep_zeros) | 3.0 at ff |  |  |  | 2.861 / 2.865 |  |  |
-| Power-down current, every cell 1 (uA), project row (sleep_ones) | 3.0 at ff |  |  |  | 1.250 / 1.268 |  |  |
-| VGND drift, every cell 0 (mV), project row (sleep_zeros) | 10 at ff |  |  |  | 1.035 / 1.324 |  |  |
-| VGND drift, every cell 1 (mV), project row (sleep_ones) | 10 at ff |  |  |  | 1.123 / 2.665 |  |  |
+| Active power (mW) (active) | 0.4 at tt | 0.154 / 0.105 |  |  |  |  |  |
+| Read energy per word (pJ), stretch (energy) | 1.2 at tt | 2.078 / 1.431 |  |  |  |  |  |
+| WWL around wake-up (mV), project row (checker) | 100 | 0.67 / 0.56 | 0.64 / 0.44 | 1.15 / 0.54 | 1.77 / 0.97 | 1.18 / 0.72 | 0.18 / 0.13 |
+| VGND drift, power-down window (mV), project row (checker) | 10 | 0.068 / 0.186 | 0.046 / 0.003 | 0.016 / 0.022 | 2.489 / 2.775 | 0.001 / 0.002 | 0.035 / 0.051 |
+| Power-down current, every cell 0 (uA), project row (sleep_zeros) | 3.0 at ff |  |  |  | 2.268 / 2.274 |  |  |
+| Power-down current, every cell 1 (uA), project row (sleep_ones) | 3.0 at ff |  |  |  | 1.263 / 1.283 |  |  |
+| VGND drift, every cell 0 (mV), project row (sleep_zeros) | 10 at ff |  |  |  | 3.625 / 3.045 |  |  |
+| VGND drift, every cell 1 (mV), project row (sleep_ones) | 10 at ff |  |  |  | 1.602 / 2.790 |  |  |
 
-Aims of the work that drew the column, beyond the limits, on the extracted column: read access at most 4.0 ns (met, 3.862 ns at
-ss), split at least 150 mV (met, 157.9 mV at ss_hot in the checker and 154.7 mV at the worst of 30 seeds),
-wake-up at most 25 ns (met, 21.4 ns), write at most 1.8 ns at the worst of 30 seeds (missed: 1.889 ns at
-ss, seed 19; 1.386 ns at ss_hot) and power-down current at most 2.0 uA at ff (missed: 2.311 uA with the
-checkerboard, 2.861 uA with every cell at 0, 1.250 uA with every cell at 1). The five write attempts of
-that time are in `doc/failures/` and `doc/write_margin.rst`; a sixth, on the decoder, followed when the
-benches took the routed sequencer's delay, and the write row is now missed at ss (see the datasheet). The
-seventh, a longer access device with WBL floating in power-down, meets it (failure note "Write time,
-seventh attempt").
+The model's error against the extracted read access, from the same sign-off run, is 2.52 % (tt),
+3.61 % (ss), 4.07 % (ss_hot), 3.40 % (ff), 3.72 % (sf) and 6.16 % (fs), against 15 %; the datasheet has
+the model's figures and parameters.
 
-Figures that no row judges, from the same extracted runs. The slice's worst of 30 seeds: WWLB leads WWL
-by at least 14.4 ps at ss and at ss_hot, and a write lifts no other row's WWL above 2.43 mV. The largest
-unselected RWL during reads is 6.0 mV (ff). VGND settles in power-down at 440 mV (tt), 738 mV (ss),
-274 mV (ss_hot), 514 mV (ff), 894 mV (sf) and 101 mV (fs) with the checkerboard; with every cell at 0 WBL
-rests at 253 mV and with every cell at 1 at 1.31 V, each with WDATA held at 0 by the sequencer. The bench
-cells' own supply VDDL draws 0.49 uA at ff in the same window, the leakage of the kit cells that stand for
-the sequencer and the host. At tt the read of one word takes 2.109 pJ from VDD, VP1, VP2 and CLK: 0.773 pJ
-in the decoder and word lines, 1.151 pJ in the columns, 0.180 pJ from VP1 and VP2 into the read bitlines
-and 0.04 fJ in the footer. The pins that the sequencer drives add 0.674 pJ (SAE 0.344, PRE_N 0.161, the
-rest 0.169), 2.783 pJ in all. Active power is 0.151 mW, and 0.195 mW with the pins.
+Aims of the work that drew the column, beyond the limits, on the extracted column: read access at most
+4.0 ns (missed: 4.273 ns at ss and 4.280 ns at ss_hot, 0.85 ns of it the routed sequencer's delay),
+split at least 150 mV (met in the checker, 156.9 mV at ss_hot; missed at the least of 30 seeds, 148.4 mV
+for a stored 1 at ss_hot, seed 6), wake-up at most 25 ns (met, 21.78 ns), write at most 1.8 ns at the
+worst of 30 seeds (missed: 1.895 ns at ss, seed 2; 1.658 ns at ss_hot) and power-down current at most
+2.0 uA at ff (missed: 2.422 uA with the checkerboard, 2.268 uA with every cell at 0, 1.263 uA with every
+cell at 1). The write row took seven attempts, the last a longer access device with WBL floating in
+power-down; they are in `doc/failures/` and `doc/write_margin.rst`.
+
+Figures that no row judges, from the same extracted run. The slice's worst of 30 seeds: WWLB leads WWL
+by at least 41.1 ps at ss and 42.0 ps at ss_hot, and a write lifts no other row's WWL above 2.33 mV. The
+largest unselected RWL during reads is 6.4 mV (ff). VGND settles in power-down at 949 mV (tt), 787 mV
+(ss), 891 mV (ss_hot), 1,121 mV (ff), 895 mV (sf) and 259 mV (fs) with the checkerboard. WDATA is
+cleared on entry and the write driver's pull-down is off, so WBL floats: it rests at 3.8 mV with every
+cell at 0 and at 1.33 V with every cell at 1 (ff). The bench cells' own supply VDDL draws 0.49 uA at ff
+in the same window, the leakage of the kit cells that stand for the sequencer and the host. At tt the
+read of one word takes 2.078 pJ from VDD, VP1, VP2 and CLK: 0.771 pJ in the decoder and word lines,
+1.129 pJ in the columns, 0.172 pJ from VP1 and VP2 into the read bitlines, 0.006 pJ at the clock pin and
+below 0.1 fJ in the footer. The pins that the sequencer drives add 0.694 pJ (SAE 0.345, PRE_N 0.180,
+the rest 0.169), 2.772 pJ in all. Active power is 0.154 mW, and 0.218 mW with the pins.
 
 ### Drawn column
 
@@ -112,23 +113,24 @@ One column of 16 cells over its periphery, drawn by `make layout` into `build/gd
 so the 16-column array with its periphery spans 83.2 x 78.2 um before the decoder and footer. The cells
 are mirrored in pairs that share supply and bitline contacts. The two 3.6 x 3.6 um MIM coupling
 capacitors are stacked in the periphery, so the cell, not the capacitors, sets the pitch. The sign-off of
-the column in the same CI run ended SIGNOFF PASS:
+the column in the same CI run (commit 11cf8f7) ended SIGNOFF PASS, and `signoff run signoff/knit_column.toml
+--release` on commit 6cf618b, whose circuits are those of 11cf8f7, ended SIGNOFF PASS too:
 
 | Check | Figure | Status |
 |---|---|---|
 | DRC, kit rules | 0 errors | passed |
 | LVS against `netlist/knit_column.spice` | matched | passed |
 | Extraction | capacitance only | passed |
-| column_split on the extracted column (mV) | 227.4 at ss, 160.1 at ss_hot (at least 100) | met |
+| column_split on the extracted column (mV) | 224.5 at ss, 159.7 at ss_hot (at least 100) | met |
 | LU.b: N+ areas farther than 20 um from a substrate tie (`layout/rules.py`) | 0, least margin 12 um | met |
 | Metal1 space beside lines wider than 0.3 um | 0; no such line has a neighbour within 2.22 um | met |
 | Metal2 to Metal5 space beside lines wider than 0.39 um | 0, least margin 1.41 um | met |
 | Space where width and run pass 10 um; TopMetal2 space | 0; no such lines | met |
 | Planted faults: footer gate on SLEEP instead of its buffer (column_split); lower capacitor on RBL (LVS) | 2 of 2 caught | passed |
 
-The same column bench on the schematic column gave 544.4 mV at ss and 508.4 mV at ss_hot (run
-`col_schematic`, `signoff sim signoff/knit_column.toml column --schematic` on commit 60627f3, the same
-cell, with the schematic's cell names as above): the column's extracted netlist carries about 20 fF of
+The same column bench on the schematic column gave 542.1 mV at ss and 506.4 mV at ss_hot (`signoff
+sim signoff/knit_column.toml column --schematic` on commit 11cf8f7, with the schematic's cell names as
+above): the column's extracted netlist carries about 20 fF of
 wiring on each read bitline, which the schematic no longer has. Each control input's capacitance for one
 column, from the extracted column at tt (`signoff sim signoff/knit_column.toml pins --corner tt` on
 commit 111d5ed, with the seventh attempt's cell and write driver): RWL 5.49 fF, WWL 3.32 fF, WWLB 2.34 fF,
@@ -136,13 +138,14 @@ PRE_N 5.97 fF, SAE 11.96 fF and WDATA 4.12 fF. The sequencer's flow loads its ou
 
 ### Corner crossings
 
-`make crossings` (its last run is committed in d05e700) runs the slice and the all-0 power-down bench once, without mismatch, on the extracted
-column at slow and cold, fast and hot at low supply, and slow transistors with fast passives and the
-reverse, with the decoder of the sixth write attempt and the routed sequencer's 0.85 ns delay. Every
-figure there meets its limit: write 1.261 to 1.952 ns, splits of at least 209.5 mV, the all-0 power-down
-current 2.478 uA (ff, 1.08 V) and 2.780 uA (ff, wcs passives), and WWLB ahead of WWL by 14.1 ps at the
-least (ff, wcs passives). Without mismatch these do not show the write row's miss at ss, which only the
-worst seeds reach. The table is `doc/corner_crossings.rst`.
+`make crossings` (its last run is committed in 6cf618b, on the circuits of 11cf8f7) runs the slice and
+the all-0 power-down bench once, without mismatch, on the extracted column at slow and cold, fast and hot
+at low supply, and slow transistors with fast passives and the reverse, with the seventh write attempt's
+cell and the routed sequencer's 0.85 ns delay. Every figure there meets its limit: write 1.278 to
+1.830 ns, splits of at least 210.6 mV, the all-0 power-down current 2.015 uA (ff, 1.08 V) and 2.268 uA
+(ff, wcs passives), and WWLB ahead of WWL by 20.92 ps at the least (ff, wcs passives). Without mismatch
+these do not show the worst seeds, which the sign-off's mismatch rows judge. The table is
+`doc/corner_crossings.rst`.
 
 ### Run times
 
