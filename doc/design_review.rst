@@ -157,7 +157,8 @@ the extracted column. Where a covering part is not built yet, the row says so an
      - The column's layout key in the sign-off configuration: every macro and slice bench simulates the
        extracted column in all 16 places. ``signoff sim signoff/knit_column.toml pins`` gives each control
        input's capacitance a column on the extracted column at tt: RWL 5.49 fF, WWL 3.98 fF, WWLB 2.39 fF,
-       PRE_N 4.97 fF, SAE 11.96 fF, WDATA 4.12 fF.
+       PRE_N 4.97 fF, SAE 11.96 fF, WDATA 4.12 fF, before the seventh write attempt; the README gives the
+       figures of the current cell (commit 111d5ed).
    * - 20
      - The sequencer's output stage runs on VDDL, so the charge that it drives into SAE, PRE_N, the enables,
        ROW and WDATA was in neither read energy nor active power.
