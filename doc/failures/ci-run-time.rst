@@ -3,6 +3,7 @@ CI over its time cap
 
 The whole ``.ci/run`` took 43 min 43 s on 8 cores in a fresh clone with an empty HOME on commit 97f8a43
 (2,619 s in ``make test``), with 306 min of processor time, against an aim of 30 minutes and a cap of 40.
+The run of commit 49ec592, whose slice has new pin loads, took 46 min 43 s with 323 min of processor time.
 Earlier runs took 42 min 12 s (commit 96699ee) and 74 min (commit 0f09161); why the run of 0f09161 took
 so much longer was not established.
 

@@ -149,10 +149,12 @@ these do not show the worst seeds, which the sign-off's mismatch rows judge. The
 
 ### Run times
 
-The last whole `.ci/run` timed alone, in a fresh clone with an empty HOME on 8 cores, on commit 97f8a43,
-took 43 min 43 s (2,619 s in `make test`) and ended SIGNOFF PASS for the column and for the macro. That is
-over the aim of 30 minutes and the cap of 40, and the time stays in `signoff/pending`. The run is bound by
-processor time: 306 minutes of it, 38 minutes on 8 cores even with no core idle. The time goes to the
+Two whole `.ci/run`s, each alone on the machine in a fresh clone with an empty HOME on 8 cores, took
+43 min 43 s on commit 97f8a43 (2,619 s in `make test`) and 46 min 43 s on commit 49ec592 (2,802 s), whose
+slice has new pin loads; both ended SIGNOFF PASS for the column and for the macro. That is over the aim
+of 30 minutes and the cap of 40, and the time stays in `signoff/pending`. The runs are bound by processor
+time: 306 and 323 minutes of it, 38 and 40 minutes on 8 cores even with no core idle. The times below
+are those of the run of 97f8a43. The time goes to the
 macro's transistor benches on the extracted column. signoff starts the march and the six checker runs at
 once; each checker run takes 28 to 32 minutes and the march 36. The slice's 60 mismatch runs take about
 50 s each on the eighth worker, then the active, energy and two sleep benches 7 to 8 minutes each, the
