@@ -12,13 +12,14 @@ from gen_rail import (COLUMN_PITCH, COLUMN_WIRES, COLUMNS, PIN_RUN, ROWS, SHARED
 IDLE_ROW = 6
 OTHERS = len(COLUMNS) - 1
 
-# Control pin loads of one column at tt without its wiring, fF: the extracted column's pin capacitance
-# (`signoff sim signoff/knit_column.toml pins --corner tt`: PRE_N 5.97, SAE 11.96) less DRAWN_WIRE below
-COLUMN_PIN_LOAD = {"PRE_N": 3.32, "SAE": 7.06}
-
 # Wiring of one drawn column on each line that crosses it, fF
 # Taken from `signoff extract signoff/knit_column.toml knit_column` (capacitance only), summed over each net.
 DRAWN_WIRE = {"RWL": 2.34, "WWL": 2.11, "WWLB": 2.22, "PRE_N": 2.65, "SAE": 4.9, "VP1": 2.02, "VP2": 2.92}
+
+# Control pin loads of one column at tt without its wiring, fF: the extracted column's pin capacitance
+# (`signoff sim signoff/knit_column.toml pins --corner tt`) less its drawn wire, which is added on its own
+COLUMN_PIN = {"PRE_N": 5.97, "SAE": 11.96}
+COLUMN_PIN_LOAD = {net: round(pin - DRAWN_WIRE[net], 4) for net, pin in COLUMN_PIN.items()}
 
 
 def netlist():

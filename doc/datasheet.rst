@@ -162,7 +162,8 @@ simulated at the corner.
 Read energy and power
 ^^^^^^^^^^^^^^^^^^^^^
 
-At typical, one read of a word takes 2.078 pJ from VDD, VP1, VP2 and CLK: 0.771 pJ in the decoder
+From the sign-off run named above, on the extracted column: at typical, one read of a word takes
+2.078 pJ from VDD, VP1, VP2 and CLK: 0.771 pJ in the decoder
 and word lines, 1.129 pJ in the 16 columns, 0.172 pJ from VP1 and VP2 into the read bitlines, and
 0.006 pJ at the clock pin; the footer's share is below 0.1 fJ. That is above the stretch goal of 1.2 pJ.
 The lines that the sequencer drives add 0.694 pJ (SAE 0.345 pJ, PRE_N 0.180 pJ, the rest 0.169 pJ),
@@ -268,9 +269,8 @@ Every binding row is met, on the extracted column with the decoder and footer as
 was the last row to be met: at ss (1.08 V, -40 C) it is 1.895 ns at the worst of 30 seeds (seed 2),
 after the cell's access device was lengthened and the write driver's pull-down footed by PRE_N, so that
 WBL floats in power-down (design-failure note on the seventh write attempt). The whole CI run takes
-longer than its aim of 30 minutes and its cap of 40 (43 min 43 s on 8 cores for commit 97f8a43, 46 min 43 s for
-49ec592), which
-the README's run times explain; that is listed as open.
+longer than its aim of 30 minutes and its cap of 40 (43 min 43 s on 8 cores for commit 97f8a43,
+46 min 43 s for 49ec592), which the README's run times explain; that is listed as open.
 
 These are printed but gate nothing, or are aims that the work set itself beyond the limits:
 

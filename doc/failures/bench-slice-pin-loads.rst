@@ -13,6 +13,6 @@ Cause: the loads were set before the seventh attempt and were not remeasured wit
 
 Fix: the generator now takes both loads from the extracted pin figures less the drawn wire (commit
 11cf8f7). The mismatch bench at ss on that commit (``signoff sim signoff/knit_rail.toml mismatch --corner
-ss``) gave the same worst write, 1.895 ns (seed 2), and least splits of 213.3 mV and 279.1 mV against
+ss``, extracted column) gave the same worst write, 1.895 ns (seed 2), and least splits of 213.3 mV and 279.1 mV against
 214.6 mV and 280.1 mV before. The sign-off run of CI on 11cf8f7 has the slice's figures at both slow
 corners.

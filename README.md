@@ -98,11 +98,9 @@ largest unselected RWL during reads is 6.4 mV (ff). VGND settles in power-down a
 (ss), 891 mV (ss_hot), 1,121 mV (ff), 895 mV (sf) and 259 mV (fs) with the checkerboard. WDATA is
 cleared on entry and the write driver's pull-down is off, so WBL floats: it rests at 3.8 mV with every
 cell at 0 and at 1.33 V with every cell at 1 (ff). The bench cells' own supply VDDL draws 0.49 uA at ff
-in the same window, the leakage of the kit cells that stand for the sequencer and the host. At tt the
-read of one word takes 2.078 pJ from VDD, VP1, VP2 and CLK: 0.771 pJ in the decoder and word lines,
-1.129 pJ in the columns, 0.172 pJ from VP1 and VP2 into the read bitlines, 0.006 pJ at the clock pin and
-below 0.1 fJ in the footer. The pins that the sequencer drives add 0.694 pJ (SAE 0.345, PRE_N 0.180,
-the rest 0.169), 2.772 pJ in all. Active power is 0.154 mW, and 0.218 mW with the pins.
+in the same window, the leakage of the kit cells that stand for the sequencer and the host. The read
+energy and active power by net group, with the pins that the sequencer drives, are in the datasheet's
+section "Read energy and power", from the same run.
 
 ### Drawn column
 
@@ -154,15 +152,10 @@ Two whole `.ci/run`s, each alone on the machine in a fresh clone with an empty H
 slice has new pin loads; both ended SIGNOFF PASS for the column and for the macro. That is over the aim
 of 30 minutes and the cap of 40, and the time stays in `signoff/pending`. The runs are bound by processor
 time: 306 and 323 minutes of it, 38 and 40 minutes on 8 cores even with no core idle. The times below
-are those of the run of 97f8a43. The time goes to the
-macro's transistor benches on the extracted column. signoff starts the march and the six checker runs at
-once; each checker run takes 28 to 32 minutes and the march 36. The slice's 60 mismatch runs take about
-50 s each on the eighth worker, then the active, energy and two sleep benches 7 to 8 minutes each, the
-model bench about 2 minutes a corner and its planted fault 3 minutes more, and the sequencer's flow about
-1.3 minutes. Packages, pytest (13 s), the co-simulation builds and the drawing take about 2 minutes, and
-the column's sign-off (drawing checks, extraction, its split and rule benches and its two faults) about 2
-more. `.ci/run` prints its own time at the end. The failure note "CI over its time cap" gives the cost of
-each access on the extracted column and why a longer analog step cannot be taken.
+are those of the run of 97f8a43. Most of it goes to the macro's six checker runs and the march on the
+extracted column, which signoff starts at once and which take 28 to 36 minutes each. `.ci/run` prints its
+own time at the end. The failure note "CI over its time cap" gives the time of each part of the run, the
+cost of each access on the extracted column and why a longer analog step cannot be taken.
 
 ## Using the macro
 
