@@ -6,6 +6,7 @@ PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MACRO_CONFIG := signoff/knit_rail.toml
 PROGRAMS := march checker mismatch active energy sleep
 VVP := $(PROGRAMS:%=build/cosim/%.vvp)
 HOST_SOURCES := benches/knit_host.sv rtl/knit_sequencer.sv
@@ -47,11 +48,25 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The macro's long runs set the time, so the other configurations run beside it at low priority, on the
+# cores that its last runs leave idle. Their logs are printed when the macro's run has ended.
 signoff: cosim layout
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@status=0; side=(); \
+	for config in $(filter-out $(MACRO_CONFIG),$(CONFIGS)); do \
+		log=build/logs/$$(basename $$config .toml).log; \
+		echo "signoff run $$config, at low priority, into $$log"; \
+		nice -n 10 signoff run $$config > $$log 2>&1 & side+=("$$!:$$config:$$log"); \
+	done; \
+	echo "signoff run $(MACRO_CONFIG)"; \
+	signoff run $(MACRO_CONFIG) || status=1; \
+	for entry in "$${side[@]}"; do \
+		IFS=: read -r pid config log <<< "$$entry"; \
+		wait $$pid || status=1; \
+		echo "signoff run $$config:"; \
+		cat $$log; \
+	done; \
+	exit $$status
 
 # Size the cell from its write margin over 30 seeds
 write-margin:

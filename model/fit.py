@@ -336,13 +336,41 @@ def run(command, folder, log_name):
     return result.stdout
 
 
-def spice(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    output = run(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log")
+def spice_errors(output, name):
     for line in output.splitlines():
         if re.match(r"^\s*(error|fatal)\b", line, re.IGNORECASE) or "simulation(s) aborted" in line:
             raise FitError(f"ngspice reported '{line.strip()}' in {name}.sp")
     return output
+
+
+def spice(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    return spice_errors(run(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log"), name)
+
+
+def start_spice(folder, name, text):
+    """Start an ngspice run in the background; its output goes to NAME.log."""
+    (folder / f"{name}.sp").write_text(text)
+    log = open(folder / f"{name}.log", "w")
+    print(f"started ngspice -b {name}.sp", flush=True)
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, text=True), log
+
+
+def finish_spice(folder, name, started):
+    process, log = started
+    code = process.wait()
+    log.close()
+    output = (folder / f"{name}.log").read_text()
+    print(f"ran ngspice -b {name}.sp: exit {code}", flush=True)
+    if code != 0:
+        raise FitError(f"ngspice returned {code}, see {folder / name}.log")
+    return spice_errors(output, name)
+
+
+def stop_spice(started):
+    if started is not None and started[0].poll() is None:
+        started[0].kill()
+        started[0].wait()
 
 
 def measured(output, name):
@@ -364,6 +392,7 @@ def main():
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", "?")
 
+    reference_run = None
     try:
         # Measure the coupling capacitor
         width, length = coupling_size(netlist)
@@ -371,6 +400,13 @@ def main():
         couple = -measured(spice(folder, "capacitor", decks.capacitor_deck(header, width, length)), "charge")
         if couple <= 0:
             raise FitError(f"the coupling capacitor took {couple * 1e15:.3g} fF")
+
+        # Start the reference read on the slice
+        # It needs nothing from the fit, so it runs beside the block runs on a core of its own.
+        run(["iverilog", "-g2012", "-DPROGRAM_REFERENCE", "-o", "reference.vvp", str(HOST), str(SEQUENCER)], folder,
+            "reference_build.log")
+        reference_run = start_spice(folder, "reference",
+                                    decks.reference_deck(header, netlist, ROOT, vdd, vp_error, REFERENCE_STOP))
 
         # Fit the blocks' read, write and wake-up timing
         spice(folder, "block", decks.block_deck(header, netlist, ROOT, vdd, vp_error))
@@ -389,16 +425,17 @@ def main():
         run(["iverilog", "-g2012", "-o", "model.vvp", *map(str, MODEL_SOURCES)], folder, "model_build.log")
         model = model_reads(run(["vvp", "-n", "model.vvp", "+model_report", "+model_params=model.params"], folder, "model.log"))
 
-        # Simulate the reference read on the slice
-        run(["iverilog", "-g2012", "-DPROGRAM_REFERENCE", "-o", "reference.vvp", str(HOST), str(SEQUENCER)], folder,
-            "reference_build.log")
-        spice(folder, "reference", decks.reference_deck(header, netlist, ROOT, vdd, vp_error, REFERENCE_STOP))
+        # Measure the reference read
+        finish_spice(folder, "reference", reference_run)
+        reference_run = None
         reference = reference_figures(waves.read_raw(folder / "model_read.raw"), hostlog.load(folder), vdd)
 
         error = access_error({value: model[value][0] for value in model}, {value: reference[value][0] for value in reference})
     except (FitError, figures.FigureError, waves.WaveError, hostlog.LogError, OSError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
+    finally:
+        stop_spice(reference_run)
 
     figures.report("access_error_pct", error)
     for label, found in (("model", model), ("reference", reference)):

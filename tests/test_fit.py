@@ -1,6 +1,7 @@
 # Model fit measurement tests on synthetic runs
 
 import math
+import os
 
 import numpy as np
 import pytest
@@ -262,3 +263,37 @@ def test_block_reads_alternate_with_the_address_settled():
         changes = [moment for bit in range(4) for moment, _ in events[f"ROW{bit}"][1]
                    if read.start - 2 * decks.PERIOD - 1e-12 <= moment < read.start + decks.PERIOD]
         assert changes and max(changes) == pytest.approx(read.start - 2 * decks.PERIOD)
+
+
+# Background ngspice run, with a stand-in ngspice on the PATH
+
+def stand_in_ngspice(tmp_path, monkeypatch, text, code):
+    tool = tmp_path / "tools" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text(f"#!/bin/sh\nprintf '%s\\n' '{text}'\nexit {code}\n")
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
+
+
+def test_background_run_returns_its_output(tmp_path, monkeypatch):
+    stand_in_ngspice(tmp_path, monkeypatch, "charge = 1e-15", 0)
+    started = fit.start_spice(tmp_path, "reference", "* deck\n")
+    assert fit.measured(fit.finish_spice(tmp_path, "reference", started), "charge") == pytest.approx(1e-15)
+    assert (tmp_path / "reference.sp").read_text() == "* deck\n"
+
+
+@pytest.mark.parametrize("text, code", [("done", 1), ("Error: no such vector", 0), ("simulation(s) aborted", 0)])
+def test_background_run_that_fails(tmp_path, monkeypatch, text, code):
+    stand_in_ngspice(tmp_path, monkeypatch, text, code)
+    started = fit.start_spice(tmp_path, "reference", "* deck\n")
+    with pytest.raises(fit.FitError):
+        fit.finish_spice(tmp_path, "reference", started)
+
+
+def test_stopping_a_background_run(tmp_path, monkeypatch):
+    stand_in_ngspice(tmp_path, monkeypatch, "start", 0)
+    (tmp_path / "tools" / "ngspice").write_text("#!/bin/sh\nsleep 30\n")
+    started = fit.start_spice(tmp_path, "reference", "* deck\n")
+    fit.stop_spice(started)
+    assert started[0].returncode is not None
+    fit.stop_spice(None)
