@@ -147,15 +147,16 @@ these do not show the worst seeds, which the sign-off's mismatch rows judge. The
 
 ### Run times
 
-Two whole `.ci/run`s, each alone on the machine in a fresh clone with an empty HOME on 8 cores, took
-43 min 43 s on commit 97f8a43 (2,619 s in `make test`) and 46 min 43 s on commit 49ec592 (2,802 s), whose
-slice has new pin loads; both ended SIGNOFF PASS for the column and for the macro. That is over the aim
-of 30 minutes and the cap of 40, and the time stays in `signoff/pending`. The runs are bound by processor
-time: 306 and 323 minutes of it, 38 and 40 minutes on 8 cores even with no core idle. The times below
-are those of the run of 97f8a43. Most of it goes to the macro's six checker runs and the march on the
-extracted column, which signoff starts at once and which take 28 to 36 minutes each. `.ci/run` prints its
-own time at the end. The failure note "CI over its time cap" gives the time of each part of the run, the
-cost of each access on the extracted column and why a longer analog step cannot be taken.
+A whole `.ci/run`, alone on the machine in a fresh clone with an empty HOME on 8 cores, took 42 min 40 s
+on commit 4298366, with 315 minutes of processor time, and ended SIGNOFF PASS for the column and for the
+macro. Runs of earlier commits took 39 min 45 s to 46 min 43 s. That is over the aim of 30 minutes and,
+in all but one run, over the cap of 40, and the time stays in `signoff/pending`. The run is bound by
+processor time. Most of it goes to the macro's six checker runs and the march on the extracted column,
+which signoff starts at once and which take 30 to 36 minutes each. The same runs have taken from 276 to
+323 minutes of processor time from one CI run to the next, so expect the wall time to move by a few
+minutes. `make signoff` signs off the column beside the macro at low priority and gives the simulators
+huge pages for their heaps. `.ci/run` prints its own time at the end. The failure note "CI over its time
+cap" gives the time of each run and of each part of a run, and what was done to shorten it.
 
 ## Using the macro
 
@@ -192,7 +193,7 @@ last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failur
 
 | Command | What it does |
 |---|---|
-| `make test` | Runs pytest on the measurement scripts, then `signoff run` on every configuration in `signoff/` |
+| `make test` | Runs pytest on the measurement scripts, then `signoff run` on every configuration in `signoff/`: the macro's in the foreground, the others beside it at low priority, their logs in `build/logs/` and printed after the macro's |
 | `make sim` | Runs the typical march and prints its figures |
 | `make cosim` | Compiles one Icarus program for each bench into `build/cosim/` |
 | `make layout` | Draws the column into `build/gds/knit_column.gds` with the kit's KLayout technology |
