@@ -10,7 +10,8 @@ MACRO_CONFIG := signoff/knit_rail.toml
 
 # Back the simulators' heaps with transparent huge pages
 # The kit's transistor subcircuits give every device its own copy of the PSP model, about 340 MB in a macro
-# run. The first 40 ns of the typical checker ran 12% faster with them, and wrote the same raw data byte for byte.
+# run. A lone run of the first 40 ns of the typical checker took 12 to 15% less time with them and wrote the
+# same raw data byte for byte; eight at once gained 7% in one trial and nothing in another.
 export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
 
 PROGRAMS := march checker mismatch active energy sleep

@@ -14,13 +14,15 @@ Commit    Wall time     Processor time Change
 424e321   39 min 45 s   276 min        none to the runs
 6bbb701   40 min 43 s   301 min        column beside the macro, model bench's two runs side by side
 4298366   42 min 40 s   315 min        huge pages for the simulators' heaps
+be689dc   43 min 40 s   321 min        none to the runs
 ========= ============= ============== ==================================================================
 
 The same runs took from 276 to 323 minutes of processor time from one CI run to the next (commits
 6b6827c and 424e321 changed nothing that runs), so the machine's speed moves the wall time by about
-four minutes either way. The typical checker, whose deck none of the last three commits changed, took
-1,698 s in the run of 424e321, 1,892 s in that of 6bbb701 and 1,917 s in that of 4298366. Earlier runs
-took 42 min 12 s (commit 96699ee) and 74 minutes (commit 0f09161), the second for reasons not
+four minutes either way. The typical checker, whose deck none of the last four commits changed, took
+1,698 s in the run of 424e321, 1,892 s in that of 6bbb701, 1,917 s in that of 4298366 and 1,992 s in
+that of be689dc. The landing check of 424e321 reported 2,297 s (38 min 17 s) for its whole run. Earlier
+runs took 42 min 12 s (commit 96699ee) and 74 minutes (commit 0f09161), the second for reasons not
 established.
 
 Where the time goes
@@ -72,8 +74,9 @@ Attempts
    98 s in place of 178 s. The figures are the same.
 6. Huge pages for the simulators' heaps (commit 4298366). The Makefile sets
    ``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``, so glibc backs the model copies with transparent huge pages.
-   The first 40 ns of the typical checker took 12% less analysis time alone and about 7% less with eight
-   such runs at once, and wrote the same raw data byte for byte.
+   The first 40 ns of the typical checker, run alone, took 12% and 15% less analysis time in two trials
+   and wrote the same raw data byte for byte. With eight such runs at once it took 7% less in one trial
+   and no less in a second, 90 minutes later, while the machine ran slower.
 
 Weighed and not made: setting the cells' states as ``.nodeset`` in place of ``.ic`` would save most of
 the 40 s operating point, but it changes the state that each run starts from and so its figures. No
@@ -81,12 +84,13 @@ bench can be shortened without dropping a pattern, a power-down hold or the rete
 rows judge.
 
 Attempts 4 and 5 took the column's sign-off and about 80 s of the faults off the critical path, and
-attempt 6 shortened the scratch runs, but the CI runs of 6bbb701 and 4298366 came while the machine ran
-slower (the typical checker above), so they took 40 min 43 s and 42 min 40 s and the gain can't be told
-apart from the machine's drift. No further speed-up that keeps the figures bit for bit was found. What is
+attempt 6 shortened the lone scratch runs, but the CI runs of 6bbb701, 4298366 and be689dc came while the
+machine ran slower (the typical checker above), so they took 40 min 43 s to 43 min 40 s and the gain
+can't be told apart from the machine's drift. No further speed-up that keeps the figures bit for bit was found. What is
 left is the devices' evaluation, which only fewer devices, fewer time points or looser tolerances would
 cut, and each of those changes the circuit or the figures that it is judged on.
 
 Status: not fixed. A run takes about 300 minutes of processor time. The runs above took 39 min 45 s to
-46 min 43 s, over the aim of 30 in every run and over the cap of 40 in all but one. The time stays listed
+46 min 43 s, over the aim of 30 in every run and over the cap of 40 in all but one, and the landing check
+of 424e321 took 38 min 17 s. The time stays listed
 in the open items, and the README gives the run times.

@@ -147,8 +147,8 @@ these do not show the worst seeds, which the sign-off's mismatch rows judge. The
 
 ### Run times
 
-A whole `.ci/run`, alone on the machine in a fresh clone with an empty HOME on 8 cores, took 42 min 40 s
-on commit 4298366, with 315 minutes of processor time, and ended SIGNOFF PASS for the column and for the
+A whole `.ci/run`, alone on the machine in a fresh clone with an empty HOME on 8 cores, took 43 min 40 s
+on commit be689dc, with 321 minutes of processor time, and ended SIGNOFF PASS for the column and for the
 macro. Runs of earlier commits took 39 min 45 s to 46 min 43 s. That is over the aim of 30 minutes and,
 in all but one run, over the cap of 40, and the time stays in `signoff/pending`. The run is bound by
 processor time. Most of it goes to the macro's six checker runs and the march on the extracted column,
