@@ -336,7 +336,20 @@ def run(command, folder, log_name):
     return result.stdout
 
 
-def spice_errors(output, name):
+def start_spice(folder, name, text):
+    """Start an ngspice run of TEXT in the background, with its output in NAME.log."""
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish_spice(folder, name, process):
+    start = cpu_seconds()
+    code = process.wait()
+    print(f"ran ngspice -b {name}.sp: exit {code}, {cpu_seconds() - start:.1f} s CPU", flush=True)
+    if code != 0:
+        raise FitError(f"ngspice returned {code}, see {folder / name}.log")
+    output = (folder / f"{name}.log").read_text()
     for line in output.splitlines():
         if re.match(r"^\s*(error|fatal)\b", line, re.IGNORECASE) or "simulation(s) aborted" in line:
             raise FitError(f"ngspice reported '{line.strip()}' in {name}.sp")
@@ -344,33 +357,13 @@ def spice_errors(output, name):
 
 
 def spice(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    return spice_errors(run(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log"), name)
+    return finish_spice(folder, name, start_spice(folder, name, text))
 
 
-def start_spice(folder, name, text):
-    """Start an ngspice run in the background; its output goes to NAME.log."""
-    (folder / f"{name}.sp").write_text(text)
-    log = open(folder / f"{name}.log", "w")
-    print(f"started ngspice -b {name}.sp", flush=True)
-    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, text=True), log
-
-
-def finish_spice(folder, name, started):
-    process, log = started
-    code = process.wait()
-    log.close()
-    output = (folder / f"{name}.log").read_text()
-    print(f"ran ngspice -b {name}.sp: exit {code}", flush=True)
-    if code != 0:
-        raise FitError(f"ngspice returned {code}, see {folder / name}.log")
-    return spice_errors(output, name)
-
-
-def stop_spice(started):
-    if started is not None and started[0].poll() is None:
-        started[0].kill()
-        started[0].wait()
+def stop_spice(process):
+    if process is not None and process.poll() is None:
+        process.kill()
+        process.wait()
 
 
 def measured(output, name):

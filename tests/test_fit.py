@@ -295,5 +295,5 @@ def test_stopping_a_background_run(tmp_path, monkeypatch):
     (tmp_path / "tools" / "ngspice").write_text("#!/bin/sh\nsleep 30\n")
     started = fit.start_spice(tmp_path, "reference", "* deck\n")
     fit.stop_spice(started)
-    assert started[0].returncode is not None
+    assert started.returncode is not None
     fit.stop_spice(None)
