@@ -21,7 +21,9 @@ Features
 - 16 x 16 bits, one word a row, no column multiplexer
 - Read access of at most 4.28 ns at ss, 1.08 V, at -40 C and 105 C, against 5 ns, with every bit correct
 - Write within 1.90 ns over 30 mismatch seeds at ss and within 1.66 ns at ss_hot, against 2 ns
-- Power-down current of at most 2.43 uA at ff, 1.32 V, 105 C, in every data state, with the data kept
+- Power-down current of at most 2.43 uA at ff, 1.32 V, 105 C, in every data state, with the data kept. This is
+  the macro's current (VDD, VP1, VP2 and CLK). The sequencer stays powered in power-down, and its leakage
+  is not included.
 - First correct read 21.8 ns after the wake edge at ss
 - One access each 10 ns (four periods of the 400 MHz clock), back to back
 

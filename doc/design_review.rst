@@ -8,7 +8,7 @@ circuit, made by reading its netlists, benches, logs and a typical checker wavef
 findings; rows 17 to 22 answer them in its order (write enable, power-down data state, pitch, pin energy,
 read word devices, pending parts in the CI log), and rows 23 and 24 answer the two repairs that it asked
 for beside them (the kit path and DOUT timing). Rows 1 to 16 were run on the schematic at the corners that
-their rows name; rows 17 to 24 name their runs, and the README gives the figures of the schematic and of
+their rows name; rows 17 and later name their runs, and the README gives the figures of the schematic and of
 the extracted column. Where a covering part is not built yet, the row says so and the part stands in
 ``signoff/pending``.
 
@@ -191,3 +191,9 @@ the extracted column. Where a covering part is not built yet, the row says so an
      - The README, the RTL comment and the host say the edge that ends phase 3 loads DOUT, and that the edge
        that ends phase 4 is the usual one at which to take it.
      - Checker ``read_errors`` (the host compares DOUT at the end of phase 4).
+   * - 25
+     - The power-down figures did not say that the sequencer, which stays powered beside the macro, is left
+       out, and the README took VDDL for the sequencer's leakage.
+     - low
+     - The power-down rows name the macro without the sequencer, and VDDL is named as the bench's cells.
+     - The README's and the datasheet's results tables.

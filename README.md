@@ -68,14 +68,14 @@ cell is a corner at which the row is not specified; the mismatch rows give the w
 | Write, worst of 30 seeds (ns) (mismatch) | 2.0 at ss, ss_hot |  | 1.895 / 1.763 | 1.658 / 1.612 |  |  |  |
 | Split, least of 30 seeds, stored 1; stored 0 (mV) (mismatch) |  |  | 213.3 / 540.4; 279.1 / 733.4 | 148.4 / 502.1; 189.6 / 696.1 |  |  |  |
 | Wake-up (ns) (checker) | 30 at ss, ss_hot | 21.40 / 21.30 | 21.78 / 21.62 | 21.76 / 21.57 | 21.33 / 21.27 | 21.56 / 21.42 | 21.59 / 21.45 |
-| Power-down current, checkerboard (uA) (checker) | 3.0 at ff | 0.067 / 0.068 | 0.063 / 0.065 | 0.140 / 0.142 | 2.422 / 2.453 | 0.010 / 0.010 | 0.817 / 0.825 |
+| Power-down current of the macro, without the sequencer, checkerboard (uA) (checker) | 3.0 at ff | 0.067 / 0.068 | 0.063 / 0.065 | 0.140 / 0.142 | 2.422 / 2.453 | 0.010 / 0.010 | 0.817 / 0.825 |
 | Retention, bit errors (checker) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | Active power (mW) (active) | 0.4 at tt | 0.154 / 0.105 |  |  |  |  |  |
 | Read energy per word (pJ), stretch (energy) | 1.2 at tt | 2.078 / 1.431 |  |  |  |  |  |
 | WWL around wake-up (mV), project row (checker) | 100 | 0.67 / 0.56 | 0.64 / 0.44 | 1.15 / 0.54 | 1.77 / 0.97 | 1.18 / 0.72 | 0.18 / 0.13 |
 | VGND drift, power-down window (mV), project row (checker) | 10 | 0.068 / 0.186 | 0.046 / 0.003 | 0.016 / 0.022 | 2.489 / 2.775 | 0.001 / 0.002 | 0.035 / 0.051 |
-| Power-down current, every cell 0 (uA), project row (sleep_zeros) | 3.0 at ff |  |  |  | 2.268 / 2.274 |  |  |
-| Power-down current, every cell 1 (uA), project row (sleep_ones) | 3.0 at ff |  |  |  | 1.263 / 1.283 |  |  |
+| Power-down current of the macro, without the sequencer, every cell 0 (uA), project row (sleep_zeros) | 3.0 at ff |  |  |  | 2.268 / 2.274 |  |  |
+| Power-down current of the macro, without the sequencer, every cell 1 (uA), project row (sleep_ones) | 3.0 at ff |  |  |  | 1.263 / 1.283 |  |  |
 | VGND drift, every cell 0 (mV), project row (sleep_zeros) | 10 at ff |  |  |  | 3.625 / 3.045 |  |  |
 | VGND drift, every cell 1 (mV), project row (sleep_ones) | 10 at ff |  |  |  | 1.602 / 2.790 |  |  |
 
@@ -98,7 +98,8 @@ largest unselected RWL during reads is 6.4 mV (ff). VGND settles in power-down a
 (ss), 891 mV (ss_hot), 1,121 mV (ff), 895 mV (sf) and 259 mV (fs) with the checkerboard. WDATA is
 cleared on entry and the write driver's pull-down is off, so WBL floats: it rests at 3.8 mV with every
 cell at 0 and at 1.33 V with every cell at 1 (ff). The bench cells' own supply VDDL draws 0.49 uA at ff
-in the same window, the leakage of the kit cells that stand for the sequencer and the host. The read
+in the same window, the leakage of the bench's clock and SENSE-load cells. The sequencer's own leakage is
+not simulated. The read
 energy and active power by net group, with the pins that the sequencer drives, are in the datasheet's
 section "Read energy and power", from the same run.
 
