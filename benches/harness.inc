@@ -23,6 +23,15 @@ xclock_gate clk_drive clk_free clk_en vddl 0 sg13g2_and2_2
 Rclock clk_drive CLK 50
 xclock_root clk_seen CLK vddl 0 sg13g2_buf_2
 
+* Copy the sequencer's clock tree and register
+* Its cells have a supply of their own, apart from VDDL. The register is cleared before the first clock
+* edge, so that the operating point leaves it in neither state.
+.include launch.inc
+Vvddseq vddseq 0 {vdd}
+Vlaunch_reset launch_reset_src 0 PWL(0 0 0.2n 0 0.3n {vdd})
+Rlaunch_reset launch_reset_src launch_reset_b 50
+xlaunch CLK launch launch_reset_b vddseq 0 knit_launch
+
 * Load SENSE
 xsense0 sense_seen0 SENSE0 vddl 0 sg13g2_buf_1
 xsense1 sense_seen1 SENSE1 vddl 0 sg13g2_buf_1
@@ -43,14 +52,15 @@ xsense15 sense_seen15 SENSE15 vddl 0 sg13g2_buf_1
 
 * Sample the host inputs
 aseen [sense_seen15 sense_seen14 sense_seen13 sense_seen12 sense_seen11 sense_seen10 sense_seen9 sense_seen8
-+ sense_seen7 sense_seen6 sense_seen5 sense_seen4 sense_seen3 sense_seen2 sense_seen1 sense_seen0 clk_seen clk_free]
++ sense_seen7 sense_seen6 sense_seen5 sense_seen4 sense_seen3 sense_seen2 sense_seen1 sense_seen0 clk_seen clk_free
++ launch]
 + [d_sense15 d_sense14 d_sense13 d_sense12 d_sense11 d_sense10 d_sense9 d_sense8
-+ d_sense7 d_sense6 d_sense5 d_sense4 d_sense3 d_sense2 d_sense1 d_sense0 d_clk d_clk_free] seen_bridge
++ d_sense7 d_sense6 d_sense5 d_sense4 d_sense3 d_sense2 d_sense1 d_sense0 d_clk d_clk_free d_launch] seen_bridge
 .model seen_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 
 * Run the sequencer and its host in Icarus
 ahost [d_sense15 d_sense14 d_sense13 d_sense12 d_sense11 d_sense10 d_sense9 d_sense8
-+ d_sense7 d_sense6 d_sense5 d_sense4 d_sense3 d_sense2 d_sense1 d_sense0 d_clk d_clk_free]
++ d_sense7 d_sense6 d_sense5 d_sense4 d_sense3 d_sense2 d_sense1 d_sense0 d_clk d_clk_free d_launch]
 + [d_clk_en d_sleep_n d_wl_hold_n d_sae d_pre_n d_wwl_en d_rwl_en d_row3 d_row2 d_row1 d_row0
 + d_wdata15 d_wdata14 d_wdata13 d_wdata12 d_wdata11 d_wdata10 d_wdata9 d_wdata8
 + d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0] knit_host

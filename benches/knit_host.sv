@@ -12,12 +12,16 @@ module knit_host #(
     // register output (flow.clock_to_register_ns), rounded up to 0.75 ns, plus 0.1 ns because the
     // host can see a clock edge up to one 100 ps time step early. The harness simulates the output cells.
     parameter realtime OUTPUT_DELAY = 0.85,
+    // Launch the lines from the harness's copy of the routed clock tree and register instead, one 100 ps time
+    // step after the host sees the copy's output change, since it can see the change up to one step early.
+    parameter bit LAUNCH_FROM_COPY = 1'b0,
+    parameter realtime LAUNCH_GUARD = 0.1,
     parameter int HOLD1_NS = 60,
     parameter int HOLD2_NS = 40,
     parameter logic [15:0] IDLE_WORD = 16'h0000
 ) (
     // d_cosim lists the nodes of each vector from the MSB down
-    input  logic [17:0] din,   // {SENSE[15:0], CLK, CLK_FREE}
+    input  logic [18:0] din,   // {SENSE[15:0], CLK, CLK_FREE, LAUNCH}
     output logic [26:0] dout   // {CLK_EN, SLEEP_N, WL_HOLD_N, SAE, PRE_N, WWL_EN, RWL_EN, ROW[3:0], WDATA[15:0]}
 );
 
@@ -26,7 +30,7 @@ module knit_host #(
     localparam int TAKE_LIMIT = 64;
     localparam int SLEEP_LIMIT = 16;
 
-    logic        clk, clk_free;
+    logic        clk, clk_free, launch;
     logic [15:0] sense;
 
     logic        rst_n;
@@ -43,7 +47,7 @@ module knit_host #(
     logic        rwl_en, wwl_en, pre_n, sae, sleep, wl_hold;
     logic [15:0] wdata;
 
-    assign {sense, clk, clk_free} = din;
+    assign {sense, clk, clk_free, launch} = din;
 
     knit_sequencer sequencer (
         .CLK(clk), .RST_N(rst_n), .REQ(request), .WE(write_enable), .ADDR(address), .DIN(write_data),
@@ -64,7 +68,13 @@ module knit_host #(
 
     initial delayed_lines = POWER_DOWN_LINES;
 
-    always @(lines) delayed_lines <= #(OUTPUT_DELAY) lines;
+    if (LAUNCH_FROM_COPY) begin : from_copy
+        // Pass the reset's own changes at once, since no clock edge carries them
+        always @(launch) delayed_lines <= #(LAUNCH_GUARD) lines;
+        always @(lines) if (!rst_n) delayed_lines <= #(LAUNCH_GUARD) lines;
+    end else begin : fixed
+        always @(lines) delayed_lines <= #(OUTPUT_DELAY) lines;
+    end
 
     assign dout = {clock_enable, delayed_lines};
 

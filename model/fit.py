@@ -385,7 +385,7 @@ def main():
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", "?")
 
-    reference_run = None
+    reference_run = routed_run = None
     try:
         # Measure the coupling capacitor
         width, length = coupling_size(netlist)
@@ -400,6 +400,14 @@ def main():
             "reference_build.log")
         reference_run = start_spice(folder, "reference",
                                     decks.reference_deck(header, netlist, ROOT, vdd, vp_error, REFERENCE_STOP))
+
+        # Start the same read with the lines launched by the copy of the routed clock tree and register
+        routed_folder = folder / "routed"
+        routed_folder.mkdir(exist_ok=True)
+        run(["iverilog", "-g2012", "-DPROGRAM_REFERENCE", "-Pknit_host.LAUNCH_FROM_COPY=1", "-o", "reference.vvp",
+             str(HOST), str(SEQUENCER)], routed_folder, "reference_build.log")
+        routed_run = start_spice(routed_folder, "reference",
+                                 decks.reference_deck(header, netlist, ROOT, vdd, vp_error, REFERENCE_STOP))
 
         # Fit the blocks' read, write and wake-up timing
         spice(folder, "block", decks.block_deck(header, netlist, ROOT, vdd, vp_error))
@@ -424,14 +432,21 @@ def main():
         reference = reference_figures(waves.read_raw(folder / "model_read.raw"), hostlog.load(folder), vdd)
 
         error = access_error({value: model[value][0] for value in model}, {value: reference[value][0] for value in reference})
+
+        finish_spice(routed_folder, "reference", routed_run)
+        routed_run = None
+        routed = reference_figures(waves.read_raw(routed_folder / "model_read.raw"), hostlog.load(routed_folder), vdd)
+        routed_error = access_error({value: model[value][0] for value in model}, {value: routed[value][0] for value in routed})
     except (FitError, figures.FigureError, waves.WaveError, hostlog.LogError, OSError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
     finally:
         stop_spice(reference_run)
+        stop_spice(routed_run)
 
     figures.report("access_error_pct", error)
-    for label, found in (("model", model), ("reference", reference)):
+    figures.report("routed_access_error_pct", routed_error)
+    for label, found in (("model", model), ("reference", reference), ("routed_reference", routed)):
         for value, name in ((1, "one"), (0, "zero")):
             figures.report(f"{label}_access_{name}_ns", found[value][0], 1e9)
             figures.report(f"{label}_split_{name}_mv", found[value][1], 1e3)
