@@ -24,13 +24,16 @@ Rclock clk_drive CLK 50
 xclock_root clk_seen CLK vddl 0 sg13g2_buf_2
 
 * Copy the sequencer's clock tree and register
-* Its cells have a supply of their own, apart from VDDL. The register is cleared before the first clock
+* The copy takes the clock through a gate and resistor of its own, so that its load stays out of the CLK
+* pin's power, and its cells have a supply of their own. The register is cleared before the first clock
 * edge, so that the operating point leaves it in neither state.
 .include launch.inc
 Vvddseq vddseq 0 {vdd}
+xlaunch_gate launch_clock_drive clk_free clk_en vddseq 0 sg13g2_and2_2
+Rlaunch_clock launch_clock_drive launch_clock 50
 Vlaunch_reset launch_reset_src 0 PWL(0 0 0.2n 0 0.3n {vdd})
 Rlaunch_reset launch_reset_src launch_reset_b 50
-xlaunch CLK launch launch_reset_b vddseq 0 knit_launch
+xlaunch launch_clock launch launch_reset_b vddseq 0 knit_launch
 
 * Load SENSE
 xsense0 sense_seen0 SENSE0 vddl 0 sg13g2_buf_1

@@ -8,13 +8,9 @@
 // Choose the program at compile time with PROGRAM_MARCH, PROGRAM_CHECKER, PROGRAM_MISMATCH, PROGRAM_ACTIVE,
 // PROGRAM_ENERGY, PROGRAM_SLEEP or PROGRAM_REFERENCE. The plusargs +hold1_ns=N, +hold2_ns=N and +idle_word=HEX override the parameters.
 module knit_host #(
-    // The routed sequencer's clock tree and register at the slow Liberty corner, 0.69 ns to the slowest
-    // register output (flow.clock_to_register_ns), rounded up to 0.75 ns, plus 0.1 ns because the
-    // host can see a clock edge up to one 100 ps time step early. The harness simulates the output cells.
-    parameter realtime OUTPUT_DELAY = 0.85,
-    // Launch the lines from the harness's copy of the routed clock tree and register instead, one 100 ps time
-    // step after the host sees the copy's output change, since it can see the change up to one step early.
-    parameter bit LAUNCH_FROM_COPY = 1'b0,
+    // Launch the lines one 100 ps time step after the harness's copy of the routed clock tree and register
+    // changes its output, because the host can see that change up to one step early. The harness simulates
+    // the copy and the output cells at the corner.
     parameter realtime LAUNCH_GUARD = 0.1,
     parameter int HOLD1_NS = 60,
     parameter int HOLD2_NS = 40,
@@ -56,7 +52,7 @@ module knit_host #(
         .SLEEP(sleep), .WL_HOLD(wl_hold)
     );
 
-    // Delay the macro lines
+    // Launch the macro lines
     // SLEEP and WL_HOLD leave inverted, and the harness turns them back with inverters. d_cosim holds every
     // output low until it sees a change, also through the operating point, so the inverted pair puts the macro
     // in power-down from the start and the operating point finds VGND at its settled level.
@@ -68,13 +64,10 @@ module knit_host #(
 
     initial delayed_lines = POWER_DOWN_LINES;
 
-    if (LAUNCH_FROM_COPY) begin : from_copy
-        // Pass the reset's own changes at once, since no clock edge carries them
-        always @(launch) delayed_lines <= #(LAUNCH_GUARD) lines;
-        always @(lines) if (!rst_n) delayed_lines <= #(LAUNCH_GUARD) lines;
-    end else begin : fixed
-        always @(lines) delayed_lines <= #(OUTPUT_DELAY) lines;
-    end
+    always @(launch) delayed_lines <= #(LAUNCH_GUARD) lines;
+
+    // Pass the changes of an asserted reset as well, since no clock edge carries them
+    always @(lines) if (!rst_n) delayed_lines <= #(LAUNCH_GUARD) lines;
 
     assign dout = {clock_enable, delayed_lines};
 

@@ -38,9 +38,9 @@ set_load 0.66610 [get_ports WL_HOLD]
 set_load 0.01403 [get_ports SLEEP]
 
 # Hold every macro-side output within 0.9 ns of the CLK port edge, so a non-negative setup slack
-# bounds the routed clock-to-output. The transistor benches delay the sequencer's lines by 0.85 ns,
-# the routed clock tree and register (at most 0.75 ns at the slow corner) with 0.1 ns for the
-# host's time step, and simulate the output cell at each corner, which this bound allows 0.15 ns.
+# bounds the routed clock-to-output. The transistor benches launch the lines from a kit-cell copy
+# of the routed path to the slowest register output (benches/launch.inc, with this routing's net
+# loads) and simulate an output cell after it.
 set_output_delay [expr {$clk_period - 0.9}] -max -clock CLK $macro_outputs
 set_output_delay 0.0 -min -clock CLK $macro_outputs
 

@@ -86,6 +86,8 @@ def combine(slow, fast, typical, violations):
         "clock_to_output_ns": slow["clock_to_output_ns"],
         "clock_to_output_fast_ns": fast["clock_to_output_ns"],
         "clock_to_register_ns": slow["clock_to_register_ns"],
+        "clock_to_register_fast_ns": fast["clock_to_register_ns"],
+        "clock_to_register_typical_ns": typical["clock_to_register_ns"],
         "cells": slow["cells"],
         "area_um2": slow["area_um2"],
         "die_area_um2": slow["die_area_um2"],

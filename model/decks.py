@@ -152,11 +152,20 @@ def block_deck(header, netlist, root, vdd, vp_error):
         "vvddo_sae vddo_sae 0 {vdd}",
         "vvddo_pre vddo_pre 0 {vdd}",
         "",
-        "* clock input and root buffer, for the host's view of the edge",
+        "* clock input with the host's root buffer",
         "vclk_free clk_free 0 PULSE(0 {vdd} 1.25n 100p 100p 1.15n 2.5n)",
         "xclock_gate clk_drive clk_free vddl vddl 0 sg13g2_and2_2",
         "rclock clk_drive clk 50",
         "xclock_root clk_seen clk vddl 0 sg13g2_buf_2",
+        "",
+        "* copy of the sequencer's clock tree and register, which times the host's launch",
+        f".include {root}/benches/launch.inc",
+        "vvddseq vddseq 0 {vdd}",
+        "xlaunch_gate launch_clock_drive clk_free vddl vddseq 0 sg13g2_and2_2",
+        "rlaunch_clock launch_clock_drive launch_clock 50",
+        "vlaunch_reset launch_reset_src 0 PWL(0 0 0.2n 0 0.3n {vdd})",
+        "rlaunch_reset launch_reset_src launch_reset_b 50",
+        "xlaunch launch_clock launch launch_reset_b vddseq 0 knit_launch",
         "",
         "* sequencer lines, each a PWL with the host's edge into its output cell",
     ]
@@ -177,7 +186,7 @@ def block_deck(header, netlist, root, vdd, vp_error):
         conditions.append(f"v({cell}_q)={value * vdd:g} v({cell}_qb)={(1 - value) * vdd:g}")
     lines += ["* cell states and SENSE before the first read", *[f".ic {text}" for text in conditions], ".ic v(SENSE0)=0", ""]
 
-    saves = ["v(clk)", "v(clk_seen)", "v(xdut.vgnd)", f"v(xdut.rwl{ROW_ONE})", f"v(xdut.rwl{ROW_ZERO})", "v(sae)",
+    saves = ["v(clk)", "v(launch)", "v(xdut.vgnd)", f"v(xdut.rwl{ROW_ONE})", f"v(xdut.rwl{ROW_ZERO})", "v(sae)",
              "v(sense0)", "i(vvp1)", "i(vvp2)"]
     saves += [f"v(xdut.xcol0.{node})" for node in ("rbl", "rblb", "inp", "inn", "set_n", "reset_n")]
     for row in WRITE_ROWS:

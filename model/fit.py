@@ -40,19 +40,20 @@ def event_delay(data, node, level, event, stop, rising):
     return moment - event
 
 
-def launch_delay(data, vdd, output_delay, stop):
-    """Read clock edge at 50% to the host's output event: clock root buffer, host step, output and cosim delays."""
+def launch_delay(data, vdd, guard, stop):
+    """Read clock edge at 50% to the host's launch: the copy of the clock tree and register, host step, guard and cosim delay."""
     delays, moment = [], 0.0
     while True:
         edge = data.crossing("v(clk)", vdd / 2, moment, stop, rising=True)
         if edge is None:
             break
-        seen = data.crossing("v(clk_seen)", vdd / 2, edge, edge + decks.PERIOD / 2, rising=True)
-        if seen is None:
-            raise FitError(f"the clock root did not follow the edge at {edge * 1e9:.3f} ns")
-        # The host takes the edge at the start of the time step that holds it
-        host = math.floor(seen / HOST_STEP + 1e-6) * HOST_STEP
-        delays.append(host - edge + output_delay + decks.COSIM_DELAY)
+        toggle = [data.crossing("v(launch)", vdd / 2, edge, edge + decks.PERIOD / 2, rising=rising) for rising in (True, False)]
+        toggle = [time for time in toggle if time is not None]
+        if not toggle:
+            raise FitError(f"the launch copy did not follow the edge at {edge * 1e9:.3f} ns")
+        # The host sees the change at the start of the time step that holds it
+        host = math.floor(min(toggle) / HOST_STEP + 1e-6) * HOST_STEP
+        delays.append(host - edge + guard + decks.COSIM_DELAY)
         moment = edge + decks.PERIOD / 2
     if not delays:
         raise FitError("no clock edge in the block run")
@@ -154,7 +155,7 @@ def latch_delay(split, t0, tau, reference=LATCH_REFERENCE):
     return t0 + tau * math.log(reference / split)
 
 
-def fit_parameters(data, vdd, vp_error, couple, output_delay):
+def fit_parameters(data, vdd, vp_error, couple, launch):
     """Fitted model parameters, in the model's units, and the block reads they came from."""
     reads = [read_figures(data, read, vdd) for read in decks.block_reads()]
     nominal = {read["value"]: read for read in reads if read["phase"] == decks.READ_PHASES[0]}
@@ -201,7 +202,7 @@ def fit_parameters(data, vdd, vp_error, couple, output_delay):
     t0, tau = fit_latch([(read["split"], read["sense"] - output[read["value"]]) for read in resolved])
 
     parameters = {
-        "launch_ns": output_delay / NS,
+        "launch_ns": launch / NS,
         "wl_delay_ns": np.mean([read["wl_delay"] for read in reads]) / NS,
         "wl_fall_ns": np.mean([read["wl_fall"] for read in reads]) / NS,
         "sae_delay_ns": np.mean([read["sae_delay"] for read in reads]) / NS,
@@ -301,10 +302,10 @@ def write_parameters(path, parameters):
     path.write_text("\n".join(lines) + "\n")
 
 
-def host_output_delay(source=HOST):
-    match = re.search(r"parameter\s+realtime\s+OUTPUT_DELAY\s*=\s*([0-9.]+)", pathlib.Path(source).read_text())
+def host_launch_guard(source=HOST):
+    match = re.search(r"parameter\s+realtime\s+LAUNCH_GUARD\s*=\s*([0-9.]+)", pathlib.Path(source).read_text())
     if not match:
-        raise FitError(f"no OUTPUT_DELAY in {source}")
+        raise FitError(f"no LAUNCH_GUARD in {source}")
     return float(match.group(1)) * NS
 
 
@@ -385,7 +386,7 @@ def main():
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", "?")
 
-    reference_run = routed_run = None
+    reference_run = None
     try:
         # Measure the coupling capacitor
         width, length = coupling_size(netlist)
@@ -401,20 +402,11 @@ def main():
         reference_run = start_spice(folder, "reference",
                                     decks.reference_deck(header, netlist, ROOT, vdd, vp_error, REFERENCE_STOP))
 
-        # Start the same read with the lines launched by the copy of the routed clock tree and register
-        routed_folder = folder / "routed"
-        routed_folder.mkdir(exist_ok=True)
-        run(["iverilog", "-g2012", "-DPROGRAM_REFERENCE", "-Pknit_host.LAUNCH_FROM_COPY=1", "-o", "reference.vvp",
-             str(HOST), str(SEQUENCER)], routed_folder, "reference_build.log")
-        routed_run = start_spice(routed_folder, "reference",
-                                 decks.reference_deck(header, netlist, ROOT, vdd, vp_error, REFERENCE_STOP))
-
         # Fit the blocks' read, write and wake-up timing
         spice(folder, "block", decks.block_deck(header, netlist, ROOT, vdd, vp_error))
         block = waves.read_raw(folder / "block.raw")
-        output_delay = host_output_delay()
         parameters, reads = fit_parameters(block, vdd, vp_error, couple, 0.0)
-        parameters["launch_ns"] = launch_delay(block, vdd, output_delay, decks.block_stop()) / NS
+        parameters["launch_ns"] = launch_delay(block, vdd, host_launch_guard(), decks.block_stop()) / NS
         parameters["write_ns"] = max(write_time(block, write, vdd) for write in decks.block_writes()) / NS
         parameters["wake_settle_ns"] = wake_settle(block, vdd) / NS
         for read in reads:
@@ -432,21 +424,14 @@ def main():
         reference = reference_figures(waves.read_raw(folder / "model_read.raw"), hostlog.load(folder), vdd)
 
         error = access_error({value: model[value][0] for value in model}, {value: reference[value][0] for value in reference})
-
-        finish_spice(routed_folder, "reference", routed_run)
-        routed_run = None
-        routed = reference_figures(waves.read_raw(routed_folder / "model_read.raw"), hostlog.load(routed_folder), vdd)
-        routed_error = access_error({value: model[value][0] for value in model}, {value: routed[value][0] for value in routed})
     except (FitError, figures.FigureError, waves.WaveError, hostlog.LogError, OSError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
     finally:
         stop_spice(reference_run)
-        stop_spice(routed_run)
 
     figures.report("access_error_pct", error)
-    figures.report("routed_access_error_pct", routed_error)
-    for label, found in (("model", model), ("reference", reference), ("routed_reference", routed)):
+    for label, found in (("model", model), ("reference", reference)):
         for value, name in ((1, "one"), (0, "zero")):
             figures.report(f"{label}_access_{name}_ns", found[value][0], 1e9)
             figures.report(f"{label}_split_{name}_mv", found[value][1], 1e3)

@@ -32,10 +32,18 @@ def test_event_delay_without_crossing_fails():
 
 
 def test_launch_counts_the_host_step():
-    # CLK at 50% on 1.30 ns, the root buffer 40 ps later; the host takes 1.3 ns, then waits 0.5 ns and the cosim 10 ps
+    # CLK at 50% on 1.30 and 3.80 ns; the copy's register rises at 1.64 ns and falls at 4.27 ns. The host sees
+    # 1.6 and 4.2 ns, then waits 0.1 ns and the cosim 10 ps: 0.41 and 0.51 ns.
     data = ramp_run({"v(clk)": (0.0, [(1.30e-9, VDD), (2.55e-9, 0.0), (3.80e-9, VDD), (5.05e-9, 0.0)]),
-                     "v(clk_seen)": (0.0, [(1.34e-9, VDD), (2.59e-9, 0.0), (3.84e-9, VDD), (5.09e-9, 0.0)])}, stop=6e-9)
-    assert fit.launch_delay(data, VDD, 0.5e-9, 6e-9) == pytest.approx(0.51e-9, abs=2e-12)
+                     "v(launch)": (0.0, [(1.64e-9, VDD), (4.27e-9, 0.0)])}, stop=6e-9)
+    assert fit.launch_delay(data, VDD, 0.1e-9, 6e-9) == pytest.approx(0.46e-9, abs=2e-12)
+
+
+def test_launch_without_the_copy_fails():
+    data = ramp_run({"v(clk)": (0.0, [(1.30e-9, VDD), (2.55e-9, 0.0), (3.80e-9, VDD), (5.05e-9, 0.0)]),
+                     "v(launch)": (0.0, [(1.64e-9, VDD)])}, stop=6e-9)
+    with pytest.raises(fit.FitError):
+        fit.launch_delay(data, VDD, 0.1e-9, 6e-9)
 
 
 def test_coupling_ratio_known_answer():
@@ -133,13 +141,13 @@ def test_coupling_size_from_the_netlist(tmp_path):
         fit.coupling_size(netlist)
 
 
-def test_host_output_delay(tmp_path):
+def test_host_launch_guard(tmp_path):
     source = tmp_path / "host.sv"
-    source.write_text("module h #(\n    parameter realtime OUTPUT_DELAY = 0.7,\n    parameter int N = 1\n) ();\nendmodule\n")
-    assert fit.host_output_delay(source) == pytest.approx(0.7e-9)
+    source.write_text("module h #(\n    parameter realtime LAUNCH_GUARD = 0.3,\n    parameter int N = 1\n) ();\nendmodule\n")
+    assert fit.host_launch_guard(source) == pytest.approx(0.3e-9)
     source.write_text("module h;\nendmodule\n")
     with pytest.raises(fit.FitError):
-        fit.host_output_delay(source)
+        fit.host_launch_guard(source)
 
 
 def block_read(value, start=30e-9, phase=2.5e-9):

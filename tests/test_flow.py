@@ -9,9 +9,9 @@ from flow import run
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
-def corner(setup, hold, clock_to_output=0.5, power=1.0):
+def corner(setup, hold, clock_to_output=0.5, power=1.0, clock_to_register=0.4):
     return {"setup_slack_ns": setup, "hold_slack_ns": hold, "clock_to_output_ns": clock_to_output,
-            "clock_to_register_ns": 0.4,
+            "clock_to_register_ns": clock_to_register,
             "other_setup_slack_ns": 0.3, "timed_outputs": 26, "power_mw": power, "cells": 377, "area_um2": 6130.9,
             "die_area_um2": 21010.5}
 
@@ -77,10 +77,14 @@ def test_worst_corner_in_both_orders(slow, fast):
 
 
 def test_corner_figures_come_from_their_corner():
-    figures = run.combine(corner(0.1, 0.1, clock_to_output=1.1, power=2.6), corner(0.2, 0.2, clock_to_output=0.5),
-                          corner(0.3, 0.3, power=3.2), 2)
+    figures = run.combine(corner(0.1, 0.1, clock_to_output=1.1, power=2.6, clock_to_register=0.7),
+                          corner(0.2, 0.2, clock_to_output=0.5, clock_to_register=0.3),
+                          corner(0.3, 0.3, power=3.2, clock_to_register=0.45), 2)
     assert figures["clock_to_output_ns"] == 1.1
     assert figures["clock_to_output_fast_ns"] == 0.5
+    assert figures["clock_to_register_ns"] == 0.7
+    assert figures["clock_to_register_fast_ns"] == 0.3
+    assert figures["clock_to_register_typical_ns"] == 0.45
     assert figures["power_mw"] == 3.2
     assert figures["route_violations"] == 2
 
