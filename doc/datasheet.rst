@@ -19,12 +19,12 @@ Features
 --------
 
 - 16 x 16 bits, one word a row, no column multiplexer
-- Read access of at most 4.28 ns at ss, 1.08 V, at -40 C and 105 C, against 5 ns, with every bit correct
-- Write within 1.90 ns over 30 mismatch seeds at ss and within 1.66 ns at ss_hot, against 2 ns
-- Power-down current of at most 2.43 uA at ff, 1.32 V, 105 C, in every data state, with the data kept. This is
+- Read access of at most 3.95 ns at ss, 1.08 V, at -40 C and 105 C, against 5 ns, with every bit correct
+- Write within 1.69 ns over 30 mismatch seeds at ss and within 1.46 ns at ss_hot, against 2 ns
+- Power-down current of at most 2.42 uA at ff, 1.32 V, 105 C, in every data state, with the data kept. This is
   the macro's current (VDD, VP1, VP2 and CLK). The sequencer stays powered in power-down, and its leakage
   is not included.
-- First correct read 21.8 ns after the wake edge at ss
+- First correct read 21.5 ns after the wake edge at ss
 - One access each 10 ns (four periods of the 400 MHz clock), back to back
 
 Block diagram
@@ -155,9 +155,11 @@ transistor bench simulates the whole macro, or one column with the decoder and f
 standing for the other 15 columns (the slice), in ngspice with the sequencer co-simulated in Icarus.
 The column is the extracted one (capacitance only) in every place, and the decoder and footer are
 schematics because they are not drawn, which is why signoff labels these rows as met on the schematic.
-The sequencer's lines reach the macro 0.85 ns after each clock edge (the routed clock tree and register
-at the slow Liberty corner, with 0.1 ns for the co-simulation's time step) through kit output cells
-simulated at the corner.
+The host launches the sequencer's lines one 100 ps co-simulation step after a copy of the routed
+sequencer's slowest path from CLK to a macro-side register (its two clock buffers and the SAE register, in
+kit cells with the routed nets' capacitance) changes its output. The copy and the kit output cells that
+carry the lines to the macro are simulated at the corner, so the lines leave as the routed sequencer's
+would there; the model's ``launch_ns`` in `Fitted parameters`_ is that launch at each corner.
 
 .. include:: datasheet_results.rst
 
@@ -165,12 +167,12 @@ Read energy and power
 ^^^^^^^^^^^^^^^^^^^^^
 
 From the sign-off run named above, on the extracted column: at typical, one read of a word takes
-2.078 pJ from VDD, VP1, VP2 and CLK: 0.771 pJ in the decoder
-and word lines, 1.129 pJ in the 16 columns, 0.172 pJ from VP1 and VP2 into the read bitlines, and
-0.006 pJ at the clock pin; the footer's share is below 0.1 fJ. That is above the stretch goal of 1.2 pJ.
-The lines that the sequencer drives add 0.694 pJ (SAE 0.345 pJ, PRE_N 0.180 pJ, the rest 0.169 pJ),
-2.772 pJ in all (energy bench). With reads and writes alternating at 100 MHz, the macro takes 0.154 mW,
-and 0.218 mW with the sequencer's lines (active bench), against 0.4 mW. The sequencer itself takes
+2.116 pJ from VDD, VP1, VP2 and CLK: 0.777 pJ in the decoder
+and word lines, 1.155 pJ in the 16 columns, 0.178 pJ from VP1 and VP2 into the read bitlines, and
+0.007 pJ at the clock pin; the footer's share is below 0.1 fJ. That is above the stretch goal of 1.2 pJ.
+The lines that the sequencer drives add 0.693 pJ (SAE 0.344 pJ, PRE_N 0.180 pJ, the rest 0.169 pJ),
+2.809 pJ in all (energy bench). With reads and writes alternating at 100 MHz, the macro takes 0.156 mW,
+and 0.220 mW with the sequencer's lines (active bench), against 0.4 mW. The sequencer itself takes
 3.31 mW at 400 MHz by the flow's estimate at the typical Liberty corner, with every input toggling on a
 tenth of the periods, which the active-power row excludes.
 
@@ -212,8 +214,8 @@ Sequencer
 parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. Its constraints load
 each line with the macro's input capacitance (16 columns of the extracted column's SAE and PRE_N, one
 column's WDATA, the decoder's and footer's inputs from their schematics) and hold every access line
-within 0.9 ns of the CLK port, which the 0.85 ns that the transistor benches assume for the tree and
-register, plus the output cell that they simulate, fits inside. SLEEP and WL_HOLD get two periods,
+within 0.9 ns of the CLK port. The transistor benches launch the lines from a kit-cell copy of the
+routed path to the slowest register, with this routing's net loads, and simulate an output cell after it. SLEEP and WL_HOLD get two periods,
 because they change only on power-down entry and during wake-up. SENSE is captured three periods after
 the read edge, and is constrained as valid 5.0 ns after it. The self-checking bench drives the
 sequencer around the model with directed and seeded random sequences (seed 1, 2,000 operations): reads,
@@ -252,7 +254,7 @@ the temperature sweep named under the second plot.
 
    Read access and split against temperature at ss and 1.08 V, extracted slice and model, from
    ``signoff sim signoff/knit_rail.toml model --corner ss --at
-   temp=-40,-10,20,50,80,105`` (``make temperature``) on commit 11cf8f7, the commit of the sign-off
+   temp=-40,-10,20,50,80,105`` (``make temperature``) on commit 1066249, the commit of the sign-off
    run.
 
 .. figure:: figures/mismatch_split.png
@@ -268,7 +270,7 @@ What is not met or not checked
 ------------------------------
 
 Every binding row is met, on the extracted column with the decoder and footer as schematics. Write time
-was the last row to be met: at ss (1.08 V, -40 C) it is 1.895 ns at the worst of 30 seeds (seed 2),
+was the last row to be met: at ss (1.08 V, -40 C) it is 1.688 ns at the worst of 30 seeds (seed 19),
 after the cell's access device was lengthened and the write driver's pull-down footed by PRE_N, so that
 WBL floats in power-down (design-failure note on the seventh write attempt). The whole CI run takes
 longer than its aim of 30 minutes and, in all but one of the runs timed, its cap of 40 (43 min 40 s on
@@ -276,13 +278,11 @@ longer than its aim of 30 minutes and, in all but one of the runs timed, its cap
 
 These are printed but gate nothing, or are aims that the work set itself beyond the limits:
 
-- Read energy is 2.078 pJ per word at typical, against the stretch goal of 1.2 pJ.
-- Power-down current at ff is below 3 uA in every data state but above the aim of 2 uA: 2.422 uA with
+- Read energy is 2.116 pJ per word at typical, against the stretch goal of 1.2 pJ.
+- Power-down current at ff is below 3 uA in every data state but above the aim of 2 uA: 2.420 uA with
   the checkerboard, 2.268 uA with every cell at 0 and 1.263 uA with every cell at 1.
-- Read access at the slow corners is 4.273 ns (ss) and 4.280 ns (ss_hot), above the aim of 4.0 ns and
-  below the limit of 5.0 ns. It includes the 0.85 ns that the benches allow the sequencer's routed clock
-  tree and register.
-- Write time at ss is above the aim of 1.8 ns, as given above.
+- The least split of the 30 mismatch seeds at ss_hot is 142.9 mV for a stored 1 (seed 11), below the aim
+  of 150 mV; the limit is 100 mV.
 
 These are not checked:
 
@@ -292,8 +292,10 @@ These are not checked:
   input-referred noise is not added to the split margin.
 - The design has no feedback amplifier or self-biased block, so no stability or start-up figure applies.
 - The sequencer's power is the flow's estimate with every input toggling on a tenth of the periods, and
-  both Liberty corners are timed with the platform's one set of extraction rules. The slow Liberty corner
-  is at 125 C, and its clock-to-register delay stands for every transistor corner, ss at -40 C included.
+  both Liberty corners are timed with the platform's one set of extraction rules.
+- The benches do not simulate the routed sequencer's netlist. Its launch comes from the kit-cell copy of
+  its slowest clock-to-register path, with routed net loads from the fast Liberty corner, the larger, and
+  the host adds one 100 ps step; the copy's own clock load is outside the CLK pin's power.
 - The model is fitted at each sign-off corner and is not meant to interpolate between them. The
   sequencer's bench runs it with the typical parameters.
 - In the read plot, the read bitline that the cell does not discharge also droops by about 0.1 V before

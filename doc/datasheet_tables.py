@@ -33,7 +33,7 @@ ROWS = [
     ("VGND drift in the power-down window (mV)", "at most 10", "checker", "pd_vgnd_drift_mv", 3, CORNERS, max),
     ("Active power without the sequencer (mW)", "at most 0.4", "active", "power_mw", 3, ["tt"], max),
     ("Read energy per word (pJ), stretch", "at most 1.2", "energy", "read_energy_pj", 3, ["tt"], max),
-    ("Model against extracted read access (%)", "at most 15", "model", "access_error_pct", 2, CORNERS, max),
+    ("Model against extracted read access, the routed sequencer's launch at the corner (%)", "at most 15", "model", "access_error_pct", 2, CORNERS, max),
 ]
 
 MODEL_FIGURES = [
@@ -66,7 +66,8 @@ FLOW_FIGURES = [
     ("Setup slack, slow / fast (ns)", "setup_slack_slow_ns", "setup_slack_fast_ns", 3),
     ("Hold slack, slow / fast (ns)", "hold_slack_slow_ns", "hold_slack_fast_ns", 3),
     ("CLK to the slowest access line, slow / fast (ns)", "clock_to_output_ns", "clock_to_output_fast_ns", 3),
-    ("CLK to the slowest register output, slow (ns)", "clock_to_register_ns", None, 3),
+    ("CLK to the slowest register output, slow / fast (ns)", "clock_to_register_ns", "clock_to_register_fast_ns", 3),
+    ("CLK to the slowest register output, typical (ns)", "clock_to_register_typical_ns", None, 3),
     ("Detailed-routing violations", "route_violations", None, 0),
     ("Power at the typical corner, 400 MHz (mW)", "power_mw", None, 2),
     ("Cells, without fillers", "cells", None, 0),

@@ -112,9 +112,9 @@ the extracted column. Where a covering part is not built yet, the row says so an
      - The co-simulation host delays every sequencer output by 0.5 ns, an estimate of 0.4 ns for the clock tree
        and clock-to-output delay until the routed flow gives a figure, plus 0.1 ns for the host's 100 ps time
        step.
-     - Checker ``read_access_ns``, mismatch ``write_ns``. The routed flow (``flow`` bench) now gives 0.69 ns
-       from CLK to the slowest register output at the slow corner, and the host delays the lines by 0.85 ns,
-       with the output cells simulated after it; the write row is then missed at ss (row 17).
+     - Checker ``read_access_ns``, mismatch ``write_ns``. The host now launches the lines from a kit-cell
+       copy of the routed clock tree and slowest register, simulated at each corner, with the output cells
+       after it (row 26).
    * - 16
      - A write requested on the same edge as power-down is lost if SLEEP_REQ is tested first.
      - medium
@@ -197,3 +197,9 @@ the extracted column. Where a covering part is not built yet, the row says so an
      - low
      - The power-down rows name the macro without the sequencer, and VDDL is named as the bench's cells.
      - The README's and the datasheet's results tables.
+   * - 26
+     - The host delayed the lines by the slow corner's 0.85 ns everywhere, which hid a 15 % model error
+       at ff.
+     - high
+     - A kit-cell copy of the routed path times each corner's launch.
+     - ``model_access_routed``, ``make signoff`` on commit 1066249.

@@ -11,26 +11,26 @@ module knit_rail_model (
 
     // Timing in ns, currents in uA, capacitances in fF, levels in V or mV. The defaults are the fit at tt on
     // the extracted column; +model_params=FILE replaces them with the fit of another corner.
-    real launch_ns = 0.521;         // read clock edge to the control lines at this model's inputs
+    real launch_ns = 0.421;         // read clock edge to the control lines at this model's inputs
     real wl_delay_ns = 0.411;       // RWL_EN rise to RWL at 50%
-    real wl_fall_ns = 0.802;        // RWL_EN fall to RWL at 50%
-    real sae_delay_ns = 0.153;      // SAE here to SAE at 50% at the latches
-    real i_stack_rbl_ua = 8.71;     // read stack current into RBL, stored 0
-    real i_stack_rblb_ua = 8.10;    // read stack current into RBLB, stored 1
-    real c_rbl_ff = 33.5;           // RBL as the stack sees it, the coupled latch input included
-    real c_rblb_ff = 41.1;
+    real wl_fall_ns = 0.801;        // RWL_EN fall to RWL at 50%
+    real sae_delay_ns = 0.145;      // SAE here to SAE at 50% at the latches
+    real i_stack_rbl_ua = 8.86;     // read stack current into RBL, stored 0
+    real i_stack_rblb_ua = 8.37;    // read stack current into RBLB, stored 1
+    real c_rbl_ff = 34.0;           // RBL as the stack sees it, the coupled latch input included
+    real c_rblb_ff = 42.4;
     real c_couple_ff = 19.9;        // MIM coupling capacitor
     real c_in_ff = 13.2;            // latch input, the reset devices and wiring included
     real vp1_v = 0.80;
     real vp2_v = 0.60;
-    real latch_t0_ns = 0.137;       // latch delay at latch_ref_mv
-    real latch_tau_ns = 0.0076;     // growth of the latch delay with ln(latch_ref_mv / split)
+    real latch_t0_ns = 0.134;       // latch delay at latch_ref_mv
+    real latch_tau_ns = 0.0087;     // growth of the latch delay with ln(latch_ref_mv / split)
     real latch_ref_mv = 100.0;
     real min_split_mv = 30.0;       // four-sigma offset of the input pair
     real sr_one_ns = 0.125;         // SET_N fall to SENSE rising through 50%
-    real sr_zero_ns = 0.162;        // RESET_N fall to SENSE falling through 50%, two NAND stages
-    real write_ns = 0.425;          // WWL_EN rise to the flipped cell
-    real wake_settle_ns = 0.336;    // SLEEP fall to VGND below 50 mV
+    real sr_zero_ns = 0.161;        // RESET_N fall to SENSE falling through 50%, two NAND stages
+    real write_ns = 0.430;          // WWL_EN rise to the flipped cell
+    real wake_settle_ns = 0.335;    // SLEEP fall to VGND below 50 mV
 
     logic [15:0] memory [16];
     logic        report;

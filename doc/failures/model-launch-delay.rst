@@ -7,11 +7,11 @@ model's fit took ``launch_ns`` from the same constant, and the model bench compa
 reference read that carried it too, so model_access held at every corner (2.67 % at ff) while the routed
 sequencer delivers its lines much sooner at the fast and typical corners.
 
-The row model_access_routed shows it. Its reference read is the model bench's, with the host launching
+The row model_access_routed showed it. Its reference read was the model bench's, with the host launching
 the lines from a copy of the routed path in kit cells (``benches/launch.inc``: clkbuf_0_CLK and
 clkbuf_3_4__f_CLK, both sg13g2_buf_8, then the SAE register, sg13g2_dfrbpq_2, each net loaded with the
 routed capacitance) one 100 ps host step after the copy's output. ``signoff sim signoff/knit_rail.toml
-model --corner ff`` and ``--corner tt`` on the commit that added the row:
+model --corner ff`` and ``--corner tt`` on commit 8e8e92d, which added the row:
 
 .. list-table::
    :header-rows: 1
@@ -34,3 +34,67 @@ model --corner ff`` and ``--corner tt`` on the commit that added the row:
      - 3.469 / 3.504
      - 3.13
      - 8.60
+
+Cause: the host's launch was one constant taken from the slow Liberty corner, and the model's ``launch_ns``
+and its reference read both took it, so no bench compared the model with a read timed as the routed
+sequencer would time it at the corner.
+
+Fix: the host no longer has a fixed delay. It launches the lines one 100 ps step (``LAUNCH_GUARD``) after
+the copy's output changes, because it can see that change up to one step early. The copy takes the clock
+through a gate and 50 ohm of its own and has its own supply, so it adds nothing to the CLK pin's power or
+to VDDL. The model's block run carries the same copy, and ``launch_ns`` is the measured clock edge to the
+host's launch at each corner. One reference read now serves both model rows.
+
+The copy sits below the flow's own timing of the same path at the Liberty corners. A deck of
+``benches/launch.inc`` alone at the Liberty corners' supply and temperature, run once in a scratch folder
+and not kept, gave 0.605 ns at slow (1.08 V, 125 C), 0.384 ns at typical and 0.253 ns at fast for the
+slower of its two edges, where the routed flow gives 0.679, 0.449 and 0.309 ns with its 5 % derate. The
+launch is taken from the kit's transistor cells at the corner, with the host's step
+on top. A guard of 200 ps would also clear the flow's figures, but at ff it let the old model pass
+(11.77 % in a trial on the same deck), so the guard was kept at one step.
+
+The sign-off run of commit 1066249 (``make signoff``, extracted column, decoder and footer as schematics;
+model bench at each corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - launch_ns (ns)
+     - Model access, stored 1 / 0 (ns)
+     - Reference access, stored 1 / 0 (ns)
+     - model_access and model_access_routed (%)
+   * - tt
+     - 0.421
+     - 3.317 / 3.350
+     - 3.411 / 3.451
+     - 2.913
+   * - ss
+     - 0.673
+     - 3.806 / 3.869
+     - 3.883 / 3.936
+     - 2.002
+   * - ss_hot
+     - 0.678
+     - 3.802 / 3.845
+     - 3.889 / 3.940
+     - 2.417
+   * - ff
+     - 0.340
+     - 3.131 / 3.154
+     - 3.201 / 3.222
+     - 2.173
+   * - sf
+     - 0.593
+     - 3.586 / 3.652
+     - 3.649 / 3.731
+     - 2.133
+   * - fs
+     - 0.601
+     - 3.612 / 3.635
+     - 3.674 / 3.696
+     - 1.697
+
+The copy's toggling register costs processor time: the first 60 ns of the typical checker took 125 s with
+it and 111 s with the host launching from the clock root instead (scratch folder, both runs at once on
+the loaded machine), so the long runs take about a fifth more time in their transient.

@@ -23,9 +23,10 @@ Fix: the tree is built from sg13g2_buf_8 and sg13g2_buf_16 (CTS_BUF_LIST), which
 slow and -0.047 ns at fast, while hold is met at both corners and the route is clean.
 
 The 0.4 ns budget had no source in the specification: it was the co-simulation host's estimate. The
-benches now take the routed figure instead. The host delays the lines by 0.85 ns, the routed clock tree
-and register (0.69 ns at slow) rounded up with 0.1 ns for its time step, and the harness simulates the
-output cells after it. The constraints bound every access line at 0.9 ns from the CLK port to match,
+benches then took the routed figure instead. The host delayed the lines by 0.85 ns, the routed clock tree
+and register (0.69 ns at slow) rounded up with 0.1 ns for its time step, and the harness simulated the
+output cells after it (since replaced by a copy of the routed path at each corner; failure note "Model
+launch at the slow corner's delay"). The constraints bound every access line at 0.9 ns from the CLK port to match,
 and give SLEEP and WL_HOLD two periods, because they change only on power-down entry and during
 wake-up. The flow then meets setup with 0.033 ns at slow and 0.510 ns at fast, and hold with 0.213 ns
 and 0.070 ns (routed, extracted parasitics; CI run of commit 0f09161). With the longer delay the write

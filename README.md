@@ -38,13 +38,14 @@ SIGNOFF PASS is signed off, and the open items are in `signoff/pending`, which C
 
 Each figure below is given as *extracted / schematic*:
 
-- **extracted**: the sign-off run of CI, `signoff run signoff/knit_rail.toml` in a fresh clone with an
-  empty HOME on 8 cores (`.ci/run`), on commit 11cf8f7, with the column extracted (capacitance only) in
-  all 16 places and the decoder and footer as schematics, because they are not drawn. This is the view
+- **extracted**: the sign-off run `make signoff` (`signoff run signoff/knit_rail.toml`) on 8 cores on
+  commit 1066249, with the column extracted (capacitance only) in all 16 places and the decoder and
+  footer as schematics, because they are not drawn. This is the view
   that the sign-off judges; signoff labels its rows "met on the schematic" because two of the three
   blocks are schematics. It ended SIGNOFF PASS.
 - **schematic**: `signoff sim signoff/knit_rail.toml checker march mismatch sleep_zeros sleep_ones energy
-  active --schematic -j 4` on the same commit. The benches name cell nodes
+  active --schematic -j 4` on commit 11cf8f7, whose host delayed the sequencer's lines by a fixed 0.85 ns
+  at every corner, so its read access figures are those of a slow-corner sequencer. The benches name cell nodes
   in their initial conditions and probes as the extracted column flattens them (xcell5_q); the schematic
   nests them (xcell5.q), and signoff takes the ignored initial condition as an error, so this run used a
   copy of the tree with those names rewritten (failure note "Cell names in schematic runs"). The
@@ -52,8 +53,9 @@ Each figure below is given as *extracted / schematic*:
   extracted column's (splits near twice as large), and this schematic is not the one with estimated wire
   loads that the specification's style asks for.
 
-Both views are simulated by `signoff` in ngspice with the sequencer co-simulated in Icarus, the same
-seeds, and the host's 0.85 ns for the routed sequencer's clock tree and register. Corners: tt 1.20 V
+Both views are simulated by `signoff` in ngspice with the sequencer co-simulated in Icarus and the same
+seeds. In the extracted view the host launches the sequencer's lines one 100 ps step after a kit-cell copy
+of the routed sequencer's clock tree and SAE register, simulated at the corner, changes its output. Corners: tt 1.20 V
 27 C, ss 1.08 V -40 C, ss_hot 1.08 V 105 C, ff 1.32 V 105 C, sf 1.08 V -40 C, fs 1.08 V 105 C. A blank
 cell is a corner at which the row is not specified; the mismatch rows give the worst of 30 seeds.
 
@@ -61,39 +63,40 @@ cell is a corner at which the row is not specified; the mismatch rows give the w
 |---|---|---|---|---|---|---|---|
 | Checkerboard and inverse, bit errors (march) | 0 | 0 / 0 |  |  |  |  |  |
 | Checkerboard, bit errors (checker) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| Read access (ns) (checker) | 5.0 at ss, ss_hot | 3.900 / 3.794 | 4.273 / 4.114 | 4.280 / 4.095 | 3.854 / 3.779 | 4.146 / 4.022 | 4.152 / 4.015 |
-| Split at SAE, stored 1 (mV) (checker) | 100 at ss, ss_hot | 263.3 / 559.6 | 208.5 / 520.3 | 156.9 / 504.3 | 258.9 / 539.1 | 234.8 / 537.4 | 193.3 / 510.1 |
-| Split at SAE, stored 0 (mV) (checker) | 100 at ss, ss_hot | 346.1 / 799.6 | 291.1 / 725.8 | 200.0 / 702.0 | 340.3 / 747.2 | 311.1 / 731.0 | 250.5 / 734.6 |
+| Read access (ns) (checker) | 5.0 at ss, ss_hot | 3.529 / 3.794 | 3.939 / 4.114 | 3.946 / 4.095 | 3.228 / 3.779 | 3.745 / 4.022 | 3.716 / 4.015 |
+| Split at SAE, stored 1 (mV) (checker) | 100 at ss, ss_hot | 263.4 / 559.6 | 208.5 / 520.3 | 157.5 / 504.3 | 258.3 / 539.1 | 238.3 / 537.4 | 195.1 / 510.1 |
+| Split at SAE, stored 0 (mV) (checker) | 100 at ss, ss_hot | 345.9 / 799.6 | 292.3 / 725.8 | 200.1 / 702.0 | 340.0 / 747.2 | 315.8 / 731.0 | 252.3 / 734.6 |
 | Read errors, 30 seeds (mismatch) | 0 at ss, ss_hot |  | 0 / 0 | 0 / 0 |  |  |  |
-| Write, worst of 30 seeds (ns) (mismatch) | 2.0 at ss, ss_hot |  | 1.895 / 1.763 | 1.658 / 1.612 |  |  |  |
-| Split, least of 30 seeds, stored 1; stored 0 (mV) (mismatch) |  |  | 213.3 / 540.4; 279.1 / 733.4 | 148.4 / 502.1; 189.6 / 696.1 |  |  |  |
-| Wake-up (ns) (checker) | 30 at ss, ss_hot | 21.40 / 21.30 | 21.78 / 21.62 | 21.76 / 21.57 | 21.33 / 21.27 | 21.56 / 21.42 | 21.59 / 21.45 |
-| Power-down current of the macro, without the sequencer, checkerboard (uA) (checker) | 3.0 at ff | 0.067 / 0.068 | 0.063 / 0.065 | 0.140 / 0.142 | 2.422 / 2.453 | 0.010 / 0.010 | 0.817 / 0.825 |
+| Write, worst of 30 seeds (ns) (mismatch) | 2.0 at ss, ss_hot |  | 1.688 / 1.763 | 1.456 / 1.612 |  |  |  |
+| Split, least of 30 seeds, stored 1; stored 0 (mV) (mismatch) |  |  | 204.2 / 540.4; 275.1 / 733.4 | 142.9 / 502.1; 183.8 / 696.1 |  |  |  |
+| Wake-up (ns) (checker) | 30 at ss, ss_hot | 20.95 / 21.30 | 21.45 / 21.62 | 21.46 / 21.57 | 20.73 / 21.27 | 21.25 / 21.42 | 21.22 / 21.45 |
+| Power-down current of the macro, without the sequencer, checkerboard (uA) (checker) | 3.0 at ff | 0.067 / 0.068 | 0.060 / 0.065 | 0.140 / 0.142 | 2.420 / 2.453 | 0.011 / 0.010 | 0.758 / 0.825 |
 | Retention, bit errors (checker) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| Active power (mW) (active) | 0.4 at tt | 0.154 / 0.105 |  |  |  |  |  |
-| Read energy per word (pJ), stretch (energy) | 1.2 at tt | 2.078 / 1.431 |  |  |  |  |  |
-| WWL around wake-up (mV), project row (checker) | 100 | 0.67 / 0.56 | 0.64 / 0.44 | 1.15 / 0.54 | 1.77 / 0.97 | 1.18 / 0.72 | 0.18 / 0.13 |
-| VGND drift, power-down window (mV), project row (checker) | 10 | 0.068 / 0.186 | 0.046 / 0.003 | 0.016 / 0.022 | 2.489 / 2.775 | 0.001 / 0.002 | 0.035 / 0.051 |
+| Active power (mW) (active) | 0.4 at tt | 0.156 / 0.105 |  |  |  |  |  |
+| Read energy per word (pJ), stretch (energy) | 1.2 at tt | 2.116 / 1.431 |  |  |  |  |  |
+| WWL around wake-up (mV), project row (checker) | 100 | 0.67 / 0.56 | 0.71 / 0.44 | 1.27 / 0.54 | 1.69 / 0.97 | 1.12 / 0.72 | 0.15 / 0.13 |
+| VGND drift, power-down window (mV), project row (checker) | 10 | 0.068 / 0.186 | 0.046 / 0.003 | 0.016 / 0.022 | 2.485 / 2.775 | 0.001 / 0.002 | 0.035 / 0.051 |
 | Power-down current of the macro, without the sequencer, every cell 0 (uA), project row (sleep_zeros) | 3.0 at ff |  |  |  | 2.268 / 2.274 |  |  |
 | Power-down current of the macro, without the sequencer, every cell 1 (uA), project row (sleep_ones) | 3.0 at ff |  |  |  | 1.263 / 1.283 |  |  |
-| VGND drift, every cell 0 (mV), project row (sleep_zeros) | 10 at ff |  |  |  | 3.625 / 3.045 |  |  |
-| VGND drift, every cell 1 (mV), project row (sleep_ones) | 10 at ff |  |  |  | 1.602 / 2.790 |  |  |
+| VGND drift, every cell 0 (mV), project row (sleep_zeros) | 10 at ff |  |  |  | 3.624 / 3.045 |  |  |
+| VGND drift, every cell 1 (mV), project row (sleep_ones) | 10 at ff |  |  |  | 1.596 / 2.790 |  |  |
 
-The model's error against the extracted read access, from the same sign-off run, is 2.52 % (tt),
-3.61 % (ss), 4.07 % (ss_hot), 3.40 % (ff), 3.72 % (sf) and 6.16 % (fs), against 15 %; the datasheet has
-the model's figures and parameters.
+The model's error against the extracted read access, from the same sign-off run, is 2.91 % (tt),
+2.00 % (ss), 2.42 % (ss_hot), 2.17 % (ff), 2.13 % (sf) and 1.70 % (fs), against 15 %. Its fitted
+`launch_ns`, the read clock edge to the lines at the macro, is 0.421, 0.673, 0.678, 0.340, 0.593 and
+0.601 ns there. The same error is judged by model_access and by model_access_routed; the datasheet has the
+model's figures and parameters.
 
 Aims of the work that drew the column, beyond the limits, on the extracted column: read access at most
-4.0 ns (missed: 4.273 ns at ss and 4.280 ns at ss_hot, 0.85 ns of it the routed sequencer's delay),
-split at least 150 mV (met in the checker, 156.9 mV at ss_hot; missed at the least of 30 seeds, 148.4 mV
-for a stored 1 at ss_hot, seed 6), wake-up at most 25 ns (met, 21.78 ns), write at most 1.8 ns at the
-worst of 30 seeds (missed: 1.895 ns at ss, seed 2; 1.658 ns at ss_hot) and power-down current at most
-2.0 uA at ff (missed: 2.422 uA with the checkerboard, 2.268 uA with every cell at 0, 1.263 uA with every
-cell at 1). The write row took seven attempts, the last a longer access device with WBL floating in
+4.0 ns (met: 3.939 ns at ss and 3.946 ns at ss_hot), split at least 150 mV (met in the checker, 157.5 mV
+at ss_hot; missed at the least of 30 seeds, 142.9 mV for a stored 1 at ss_hot, seed 11), wake-up at most
+25 ns (met, 21.46 ns), write at most 1.8 ns at the worst of 30 seeds (met: 1.688 ns at ss, seed 19;
+1.456 ns at ss_hot) and power-down current at most 2.0 uA at ff (missed: 2.420 uA with the checkerboard,
+2.268 uA with every cell at 0, 1.263 uA with every cell at 1). The write row took seven attempts, the last a longer access device with WBL floating in
 power-down; they are in `doc/failures/` and `doc/write_margin.rst`.
 
 Figures that no row judges, from the same extracted run. The slice's worst of 30 seeds: WWLB leads WWL
-by at least 41.1 ps at ss and 42.0 ps at ss_hot, and a write lifts no other row's WWL above 2.33 mV. The
+by at least 37.6 ps at ss and 40.8 ps at ss_hot, and a write lifts no other row's WWL above 2.32 mV. The
 largest unselected RWL during reads is 6.4 mV (ff). VGND settles in power-down at 949 mV (tt), 787 mV
 (ss), 891 mV (ss_hot), 1,121 mV (ff), 895 mV (sf) and 259 mV (fs) with the checkerboard. WDATA is
 cleared on entry and the write driver's pull-down is off, so WBL floats: it rests at 3.8 mV with every
@@ -112,15 +115,15 @@ One column of 16 cells over its periphery, drawn by `make layout` into `build/gd
 so the 16-column array with its periphery spans 83.2 x 78.2 um before the decoder and footer. The cells
 are mirrored in pairs that share supply and bitline contacts. The two 3.6 x 3.6 um MIM coupling
 capacitors are stacked in the periphery, so the cell, not the capacitors, sets the pitch. The sign-off of
-the column in the same CI run (commit 11cf8f7) ended SIGNOFF PASS, and `signoff run signoff/knit_column.toml
---release` on commit 6cf618b, whose circuits are those of 11cf8f7, ended SIGNOFF PASS too:
+the column in the same run (commit 1066249) ended SIGNOFF PASS, and `signoff run signoff/knit_column.toml
+--release` on commit 6cf618b, whose column circuits are those of 1066249, ended SIGNOFF PASS too:
 
 | Check | Figure | Status |
 |---|---|---|
 | DRC, kit rules | 0 errors | passed |
 | LVS against `netlist/knit_column.spice` | matched | passed |
 | Extraction | capacitance only | passed |
-| column_split on the extracted column (mV) | 224.5 at ss, 159.7 at ss_hot (at least 100) | met |
+| column_split on the extracted column (mV) | 224.0 at ss, 160.2 at ss_hot (at least 100) | met |
 | LU.b: N+ areas farther than 20 um from a substrate tie (`layout/rules.py`) | 0, least margin 12 um | met |
 | Metal1 space beside lines wider than 0.3 um | 0; no such line has a neighbour within 2.22 um | met |
 | Metal2 to Metal5 space beside lines wider than 0.39 um | 0, least margin 1.41 um | met |
@@ -157,7 +160,10 @@ which signoff starts at once and which take 30 to 36 minutes each. The same runs
 323 minutes of processor time from one CI run to the next, so expect the wall time to move by a few
 minutes. `make signoff` signs off the column beside the macro at low priority and gives the simulators
 huge pages for their heaps. `.ci/run` prints its own time at the end. The failure note "CI over its time
-cap" gives the time of each run and of each part of a run, and what was done to shorten it.
+cap" gives the time of each run and of each part of a run, and what was done to shorten it. Since commit
+1066249 the harness also simulates the copy of the sequencer's clock tree and register that launches its
+lines, whose toggling register made the first 60 ns of the typical checker take 125 s instead of 111 s in
+a scratch trial (failure note "Model launch at the slow corner's delay"), so the long runs take longer.
 
 ## Using the macro
 

@@ -57,24 +57,25 @@ and both predicted accesses.
 
 | Name | Unit | Meaning | Typical |
 |---|---|---|---|
-| launch_ns | ns | Read clock edge to the control lines at the model | 0.521 |
+| launch_ns | ns | Read clock edge to the control lines at the model | 0.421 |
 | wl_delay_ns | ns | RWL_EN to RWL at 50% | 0.411 |
-| wl_fall_ns | ns | RWL_EN falling to RWL at 50% | 0.802 |
-| sae_delay_ns | ns | SAE to SAE at 50% at the latches | 0.153 |
-| i_stack_rbl_ua, i_stack_rblb_ua | uA | Read stack current, stored 0 and stored 1 | 8.71, 8.10 |
-| c_rbl_ff, c_rblb_ff | fF | Bitline as the stack sees it | 33.5, 41.1 |
+| wl_fall_ns | ns | RWL_EN falling to RWL at 50% | 0.801 |
+| sae_delay_ns | ns | SAE to SAE at 50% at the latches | 0.145 |
+| i_stack_rbl_ua, i_stack_rblb_ua | uA | Read stack current, stored 0 and stored 1 | 8.86, 8.37 |
+| c_rbl_ff, c_rblb_ff | fF | Bitline as the stack sees it | 34.0, 42.4 |
 | c_couple_ff | fF | MIM coupling capacitor | 19.94 |
-| c_in_ff | fF | Latch input with its reset devices and wiring | 13.23 |
+| c_in_ff | fF | Latch input with its reset devices and wiring | 13.17 |
 | vp1_v, vp2_v | V | Precharge levels | 0.80, 0.60 |
-| latch_t0_ns, latch_tau_ns | ns | Latch delay at `latch_ref_mv`, and its growth with ln(latch_ref_mv / split) | 0.137, 0.0076 |
+| latch_t0_ns, latch_tau_ns | ns | Latch delay at `latch_ref_mv`, and its growth with ln(latch_ref_mv / split) | 0.134, 0.0087 |
 | latch_ref_mv | mV | Reference split of the latch delay | 100 |
 | min_split_mv | mV | Least split that the latch resolves | 30 |
-| sr_one_ns, sr_zero_ns | ns | Latch output to SENSE at 50%, stored 1 and stored 0 | 0.125, 0.162 |
-| write_ns | ns | WWL_EN to the flipped cell | 0.425 |
-| wake_settle_ns | ns | SLEEP falling to VGND below 50 mV | 0.336 |
+| sr_one_ns, sr_zero_ns | ns | Latch output to SENSE at 50%, stored 1 and stored 0 | 0.125, 0.161 |
+| write_ns | ns | WWL_EN to the flipped cell | 0.430 |
+| wake_settle_ns | ns | SLEEP falling to VGND below 50 mV | 0.335 |
 
-The typical column comes from the fit on the extracted column at tt (`signoff sim signoff/knit_rail.toml
-model --corner tt`). min_split_mv is the design's offset budget and is not fitted.
+The typical column and the model's built-in defaults come from the fit on the extracted column at tt in
+the sign-off run of commit 1066249 (`make signoff`), rounded. min_split_mv is the design's offset budget and
+is not fitted.
 
 ## Fit
 
@@ -83,7 +84,8 @@ thread and one after the other:
 
 1. One coupling capacitor of the size that the extracted column holds, charged by a 1 V step.
 2. The slice (the extracted column, the decoder, the footer and the other 15 columns' loads) driven by PWL
-   sources with 50 ps edges through the sequencer's kit output cells. It wakes from power-down, writes a 1
+   sources with 50 ps edges through the sequencer's kit output cells, beside the copy of the routed clock
+   tree and register that times the host's launch. It wakes from power-down, writes a 1
    and a 0, and reads rows 5 (all 1) and 10 (all 0) in turn with discharge phases of 2.5, 1.6 and 1.0 ns.
    Each read's address is set two periods ahead of its enable, as the decoder's timing contract assumes.
 3. The model in Icarus on the sequencer, with the fitted parameters, writing and reading the same rows.
@@ -97,13 +99,14 @@ the coupling ratio from the nominal reads' splits over their bitline steps, and 
 capacitance from the charge that VP1 or VP2 gives back in the precharge after a read that moved the line,
 less that after a read that did not. Each stack current then meets its nominal split exactly, the SR
 delays come from the nominal reads, and the latch's t0 and tau are a least-squares fit over every read
-that resolved. `launch_ns` adds the host's output delay, its 100 ps time step and the 10 ps cosim delay to
-the clock root buffer's delay. The write time is the slower of the two writes.
+that resolved. `launch_ns` is measured in the same run, which carries the harness's kit-cell copy of the
+routed sequencer's clock tree and SAE register (`benches/launch.inc`) at the corner: from the read clock
+edge to the start of the 100 ps host step that holds the copy's change, plus the host's one-step guard
+(`LAUNCH_GUARD`) and the 10 ps cosim delay, as the host launches the lines. The write time is the slower of
+the two writes.
 
-The host takes each clock edge at the start of the 100 ps step that holds it, but an edge that lands
-within a few ps of a step's end can fall into the next one. At sf this moved the SAE edge of the
-reference's third read, which gives the stored-1 access, one step later. That is about half of the
-0.19 ns between the model and the reference there.
+The host sees the copy's change at the start of the 100 ps step that holds it, but a change that lands
+within a few ps of a step's end can fall into the next one, which moves that read's lines one step later.
 
 Read access is measured on the reference as the checker measures it, from CLK at 50% on the phase-1 edge
 to SENSE0 at 50%. A bit that never reaches its value counts as the whole 10 ns window.
@@ -114,25 +117,24 @@ cannot be measured.
 
 ## Results
 
-Each figure below comes from `signoff sim signoff/knit_rail.toml model --corner CORNER`, one corner a run,
-on the extracted column with the decoder and footer as schematics, with the bench of commit 1b66a0c.
-Model figures are the model's prediction with that corner's fit, and reference figures are the
-co-simulated slice read on the extracted column. CPU is the bench's own count of its simulations, at
-one thread. These runs predate the routed sequencer, when the benches' host delayed the lines by 0.5 ns
-instead of 0.85 ns, so the model's built-in defaults and the table below are those of that time; the
-datasheet gives the figures and fitted parameters of the latest sign-off run at every corner.
+Each figure below comes from the `model` bench of the sign-off run of commit 1066249 (`make signoff`, one
+corner a run), on the extracted column with the decoder and footer as schematics. Model figures are the
+model's prediction with that corner's fit, and reference figures are the co-simulated slice read on the
+extracted column. CPU is the bench's own count of its simulations, at one thread. The same error is
+judged by model_access and model_access_routed.
 
-| Corner | Error (%) | Model access 1 / 0 (ns) | Reference access 1 / 0 (ns) | Model split 1 / 0 (mV) | Reference split 1 / 0 (mV) | CPU (s) |
-|---|---|---|---|---|---|---|
-| tt | 1.391 | 3.428 / 3.463 | 3.477 / 3.508 | 265.5 / 350.4 | 264.0 / 348.1 | 181 |
-| ss | 2.256 | 3.724 / 3.787 | 3.794 / 3.874 | 227.4 / 301.0 | 209.7 / 297.3 | 202 |
-| ss_hot | 2.365 | 3.721 / 3.768 | 3.805 / 3.859 | 160.9 / 204.7 | 158.0 / 202.0 | 177 |
-| ff | 2.101 | 3.338 / 3.361 | 3.409 / 3.431 | 263.5 / 346.7 | 253.1 / 336.3 | 184 |
-| sf | 5.077 | 3.497 / 3.565 | 3.684 / 3.652 | 248.7 / 327.3 | 248.2 / 324.6 | 176 |
-| fs | 4.023 | 3.525 / 3.553 | 3.672 / 3.699 | 197.4 / 257.4 | 194.7 / 254.7 | 163 |
+| Corner | Error (%) | launch_ns | Model access 1 / 0 (ns) | Reference access 1 / 0 (ns) | Model split 1 / 0 (mV) | Reference split 1 / 0 (mV) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.913 | 0.421 | 3.317 / 3.350 | 3.411 / 3.451 | 265.6 / 350.0 | 262.8 / 348.0 | 235 |
+| ss | 2.002 | 0.673 | 3.806 / 3.869 | 3.883 / 3.936 | 220.8 / 300.8 | 210.0 / 296.7 | 228 |
+| ss_hot | 2.417 | 0.678 | 3.802 / 3.845 | 3.889 / 3.940 | 160.6 / 204.1 | 156.9 / 200.7 | 200 |
+| ff | 2.173 | 0.340 | 3.131 / 3.154 | 3.201 / 3.222 | 261.2 / 344.9 | 254.4 / 338.4 | 209 |
+| sf | 2.133 | 0.593 | 3.586 / 3.652 | 3.649 / 3.731 | 248.5 / 326.9 | 239.2 / 322.2 | 212 |
+| fs | 1.697 | 0.601 | 3.612 / 3.635 | 3.674 / 3.696 | 197.1 / 258.4 | 191.4 / 250.5 | 187 |
 
 The planted fault `address_length` (predecoders and row selects at L 1.3 um) was applied to a copy of the
 tree and run the same way at tt and ss. The fit did not change, because its block reads settle the
 address first, while the reference reads returned the old row's data (splits of -256.7 and -230.3 mV at
-tt), so SENSE0 never changed and the error was 65.72% at tt and 62.76% at ss. In the CI run of commit
-0f09161 signoff ran the fault at all six corners and the model row failed under it, as it must.
+tt), so SENSE0 never changed and the error was 65.72% at tt and 62.76% at ss. In the sign-off run of commit
+1066249 signoff ran the fault at all six corners and model_access failed under it at every one, as it
+must (61.85 to 68.69 %).
