@@ -215,8 +215,8 @@ parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners.
 each line with the macro's input capacitance (16 columns of the extracted column's SAE and PRE_N, one
 column's WDATA, the decoder's and footer's inputs from their schematics) and hold every access line
 within 0.9 ns of the CLK port. The transistor benches launch the lines from a kit-cell copy of the
-routed path to the slowest register, with this routing's net loads, and simulate an output cell after it. SLEEP and WL_HOLD get two periods,
-because they change only on power-down entry and during wake-up. SENSE is captured three periods after
+routed path to the slowest register, with this routing's net loads, and simulate an output cell after
+it. SLEEP and WL_HOLD get two periods, because they change only on power-down entry and during wake-up. SENSE is captured three periods after
 the read edge, and is constrained as valid 5.0 ns after it. The self-checking bench drives the
 sequencer around the model with directed and seeded random sequences (seed 1, 2,000 operations): reads,
 writes, back-to-back accesses, power-down with CLK stopped and wake-up, REQ and SLEEP_REQ on one edge,
@@ -295,7 +295,10 @@ These are not checked:
   both Liberty corners are timed with the platform's one set of extraction rules.
 - The benches do not simulate the routed sequencer's netlist. Its launch comes from the kit-cell copy of
   its slowest clock-to-register path, with routed net loads from the fast Liberty corner, the larger, and
-  the host adds one 100 ps step; the copy's own clock load is outside the CLK pin's power.
+  the host adds one 100 ps step; the copy's own clock load is outside the CLK pin's power. At the flow's
+  three Liberty corners the copy alone, in ngspice, is 0.06 to 0.07 ns faster than the flow's derated
+  timing of the same path, a difference that the host's 100 ps step covers in part (failure note
+  "Model launch at the slow corner's delay").
 - The model is fitted at each sign-off corner and is not meant to interpolate between them. The
   sequencer's bench runs it with the typical parameters.
 - In the read plot, the read bitline that the cell does not discharge also droops by about 0.1 V before

@@ -140,14 +140,14 @@ PRE_N 5.97 fF, SAE 11.96 fF and WDATA 4.12 fF. The sequencer's flow loads its ou
 
 ### Corner crossings
 
-`make crossings` (its last run is committed in 6cf618b, on the circuits of 11cf8f7) runs the slice and
-the all-0 power-down bench once, without mismatch, on the extracted column at slow and cold, fast and hot
-at low supply, and slow transistors with fast passives and the reverse, with the seventh write attempt's
-cell and the routed sequencer's 0.85 ns delay. Every figure there meets its limit: write 1.278 to
-1.830 ns, splits of at least 210.6 mV, the all-0 power-down current 2.015 uA (ff, 1.08 V) and 2.268 uA
-(ff, wcs passives), and WWLB ahead of WWL by 20.92 ps at the least (ff, wcs passives). Without mismatch
-these do not show the worst seeds, which the sign-off's mismatch rows judge. The table is
-`doc/corner_crossings.rst`.
+`make crossings` (its last run was on commit 22e2a55, whose circuits and benches are those of 1066249)
+runs the slice and the all-0 power-down bench once, without mismatch, on the extracted column at slow and
+cold, fast and hot at low supply, and slow transistors with fast passives and the reverse, with the lines
+launched from the copy of the routed clock tree and register at each crossing. Every figure there meets
+its limit: write 0.678 to 1.532 ns, splits of at least 203.7 mV, the all-0 power-down current 2.015 uA
+(ff, 1.08 V) and 2.268 uA (ff, wcs passives), and WWLB ahead of WWL by 21.27 ps at the least (ff, wcs
+passives). Without mismatch these do not show the worst seeds, which the sign-off's mismatch rows judge.
+The table is `doc/corner_crossings.rst`.
 
 ### Run times
 
