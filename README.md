@@ -44,8 +44,7 @@ Each figure below is given as *extracted / schematic*:
   that the sign-off judges; signoff labels its rows "met on the schematic" because two of the three
   blocks are schematics. It ended SIGNOFF PASS.
 - **schematic**: `signoff sim signoff/knit_rail.toml checker march mismatch sleep_zeros sleep_ones energy
-  active --schematic -j 4` on commit 11cf8f7, whose host delayed the sequencer's lines by a fixed 0.85 ns
-  at every corner, so its read access figures are those of a slow-corner sequencer. The benches name cell nodes
+  active --schematic -j 7` on commit 1066249. The benches name cell nodes
   in their initial conditions and probes as the extracted column flattens them (xcell5_q); the schematic
   nests them (xcell5.q), and signoff takes the ignored initial condition as an error, so this run used a
   copy of the tree with those names rewritten (failure note "Cell names in schematic runs"). The
@@ -54,8 +53,8 @@ Each figure below is given as *extracted / schematic*:
   loads that the specification's style asks for.
 
 Both views are simulated by `signoff` in ngspice with the sequencer co-simulated in Icarus and the same
-seeds. In the extracted view the host launches the sequencer's lines one 100 ps step after a kit-cell copy
-of the routed sequencer's clock tree and SAE register, simulated at the corner, changes its output. Corners: tt 1.20 V
+seeds. The host launches the sequencer's lines one 100 ps step after a kit-cell copy of the routed
+sequencer's clock tree and SAE register, simulated at the corner, changes its output. Corners: tt 1.20 V
 27 C, ss 1.08 V -40 C, ss_hot 1.08 V 105 C, ff 1.32 V 105 C, sf 1.08 V -40 C, fs 1.08 V 105 C. A blank
 cell is a corner at which the row is not specified; the mismatch rows give the worst of 30 seeds.
 
@@ -63,23 +62,23 @@ cell is a corner at which the row is not specified; the mismatch rows give the w
 |---|---|---|---|---|---|---|---|
 | Checkerboard and inverse, bit errors (march) | 0 | 0 / 0 |  |  |  |  |  |
 | Checkerboard, bit errors (checker) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| Read access (ns) (checker) | 5.0 at ss, ss_hot | 3.529 / 3.794 | 3.939 / 4.114 | 3.946 / 4.095 | 3.228 / 3.779 | 3.745 / 4.022 | 3.716 / 4.015 |
-| Split at SAE, stored 1 (mV) (checker) | 100 at ss, ss_hot | 263.4 / 559.6 | 208.5 / 520.3 | 157.5 / 504.3 | 258.3 / 539.1 | 238.3 / 537.4 | 195.1 / 510.1 |
-| Split at SAE, stored 0 (mV) (checker) | 100 at ss, ss_hot | 345.9 / 799.6 | 292.3 / 725.8 | 200.1 / 702.0 | 340.0 / 747.2 | 315.8 / 731.0 | 252.3 / 734.6 |
+| Read access (ns) (checker) | 5.0 at ss, ss_hot | 3.529 / 3.347 | 3.939 / 3.790 | 3.946 / 3.770 | 3.228 / 3.155 | 3.745 / 3.620 | 3.716 / 3.585 |
+| Split at SAE, stored 1 (mV) (checker) | 100 at ss, ss_hot | 263.4 / 555.9 | 208.5 / 513.6 | 157.5 / 501.9 | 258.3 / 556.6 | 238.3 / 535.3 | 195.1 / 503.7 |
+| Split at SAE, stored 0 (mV) (checker) | 100 at ss, ss_hot | 345.9 / 796.8 | 292.3 / 726.4 | 200.1 / 699.7 | 340.0 / 763.9 | 315.8 / 731.1 | 252.3 / 728.3 |
 | Read errors, 30 seeds (mismatch) | 0 at ss, ss_hot |  | 0 / 0 | 0 / 0 |  |  |  |
-| Write, worst of 30 seeds (ns) (mismatch) | 2.0 at ss, ss_hot |  | 1.688 / 1.763 | 1.456 / 1.612 |  |  |  |
-| Split, least of 30 seeds, stored 1; stored 0 (mV) (mismatch) |  |  | 204.2 / 540.4; 275.1 / 733.4 | 142.9 / 502.1; 183.8 / 696.1 |  |  |  |
-| Wake-up (ns) (checker) | 30 at ss, ss_hot | 20.95 / 21.30 | 21.45 / 21.62 | 21.46 / 21.57 | 20.73 / 21.27 | 21.25 / 21.42 | 21.22 / 21.45 |
-| Power-down current of the macro, without the sequencer, checkerboard (uA) (checker) | 3.0 at ff | 0.067 / 0.068 | 0.060 / 0.065 | 0.140 / 0.142 | 2.420 / 2.453 | 0.011 / 0.010 | 0.758 / 0.825 |
+| Write, worst of 30 seeds (ns) (mismatch) | 2.0 at ss, ss_hot |  | 1.688 / 1.598 | 1.456 / 1.407 |  |  |  |
+| Split, least of 30 seeds, stored 1; stored 0 (mV) (mismatch) |  |  | 204.2 / 539.5; 275.1 / 729.5 | 142.9 / 498.4; 183.8 / 685.6 |  |  |  |
+| Wake-up (ns) (checker) | 30 at ss, ss_hot | 20.95 / 20.85 | 21.45 / 21.30 | 21.46 / 21.28 | 20.73 / 20.66 | 21.25 / 21.12 | 21.22 / 21.08 |
+| Power-down current of the macro, without the sequencer, checkerboard (uA) (checker) | 3.0 at ff | 0.067 / 0.068 | 0.060 / 0.062 | 0.140 / 0.141 | 2.420 / 2.452 | 0.011 / 0.011 | 0.758 / 0.766 |
 | Retention, bit errors (checker) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | Active power (mW) (active) | 0.4 at tt | 0.156 / 0.105 |  |  |  |  |  |
-| Read energy per word (pJ), stretch (energy) | 1.2 at tt | 2.116 / 1.431 |  |  |  |  |  |
-| WWL around wake-up (mV), project row (checker) | 100 | 0.67 / 0.56 | 0.71 / 0.44 | 1.27 / 0.54 | 1.69 / 0.97 | 1.12 / 0.72 | 0.15 / 0.13 |
-| VGND drift, power-down window (mV), project row (checker) | 10 | 0.068 / 0.186 | 0.046 / 0.003 | 0.016 / 0.022 | 2.485 / 2.775 | 0.001 / 0.002 | 0.035 / 0.051 |
+| Read energy per word (pJ), stretch (energy) | 1.2 at tt | 2.116 / 1.429 |  |  |  |  |  |
+| WWL around wake-up (mV), project row (checker) | 100 | 0.67 / 0.50 | 0.71 / 0.52 | 1.27 / 0.60 | 1.69 / 0.97 | 1.12 / 0.68 | 0.15 / 0.13 |
+| VGND drift, power-down window (mV), project row (checker) | 10 | 0.068 / 0.186 | 0.046 / 0.003 | 0.016 / 0.022 | 2.485 / 2.773 | 0.001 / 0.002 | 0.035 / 0.051 |
 | Power-down current of the macro, without the sequencer, every cell 0 (uA), project row (sleep_zeros) | 3.0 at ff |  |  |  | 2.268 / 2.274 |  |  |
 | Power-down current of the macro, without the sequencer, every cell 1 (uA), project row (sleep_ones) | 3.0 at ff |  |  |  | 1.263 / 1.283 |  |  |
 | VGND drift, every cell 0 (mV), project row (sleep_zeros) | 10 at ff |  |  |  | 3.624 / 3.045 |  |  |
-| VGND drift, every cell 1 (mV), project row (sleep_ones) | 10 at ff |  |  |  | 1.596 / 2.790 |  |  |
+| VGND drift, every cell 1 (mV), project row (sleep_ones) | 10 at ff |  |  |  | 1.596 / 2.786 |  |  |
 
 The model's error against the extracted read access, from the same sign-off run, is 2.91 % (tt),
 2.00 % (ss), 2.42 % (ss_hot), 2.17 % (ff), 2.13 % (sf) and 1.70 % (fs), against 15 %. Its fitted
@@ -130,8 +129,8 @@ the column in the same run (commit 1066249) ended SIGNOFF PASS, and `signoff run
 | Space where width and run pass 10 um; TopMetal2 space | 0; no such lines | met |
 | Planted faults: footer gate on SLEEP instead of its buffer (column_split); lower capacitor on RBL (LVS) | 2 of 2 caught | passed |
 
-The same column bench on the schematic column gave 542.1 mV at ss and 506.4 mV at ss_hot (`signoff
-sim signoff/knit_column.toml column --schematic` on commit 11cf8f7, with the schematic's cell names as
+The same column bench on the schematic column gave 542.2 mV at ss and 506.5 mV at ss_hot (`signoff
+sim signoff/knit_column.toml column --schematic` on commit 1066249, with the schematic's cell names as
 above): the column's extracted netlist carries about 20 fF of
 wiring on each read bitline, which the schematic no longer has. Each control input's capacitance for one
 column, from the extracted column at tt (`signoff sim signoff/knit_column.toml pins --corner tt` on
