@@ -273,8 +273,9 @@ Every binding row is met, on the extracted column with the decoder and footer as
 was the last row to be met: at ss (1.08 V, -40 C) it is 1.688 ns at the worst of 30 seeds (seed 19),
 after the cell's access device was lengthened and the write driver's pull-down footed by PRE_N, so that
 WBL floats in power-down (design-failure note on the seventh write attempt). The whole CI run takes
-longer than its aim of 30 minutes and, in all but one of the runs timed, its cap of 40 (43 min 40 s on
-8 cores for commit be689dc), which the README's run times explain; that is listed as open.
+longer than its aim of 30 minutes and its cap of 40 (84 min 4 s on 8 cores for commit dc9ab0c, since the
+benches simulate the sequencer's launch copy), which the README's run times explain; that is listed as
+open.
 
 These are printed but gate nothing, or are aims that the work set itself beyond the limits:
 

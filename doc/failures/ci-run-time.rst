@@ -15,6 +15,7 @@ Commit    Wall time     Processor time Change
 6bbb701   40 min 43 s   301 min        column beside the macro, model bench's two runs side by side
 4298366   42 min 40 s   315 min        huge pages for the simulators' heaps
 be689dc   43 min 40 s   321 min        none to the runs
+dc9ab0c   84 min 4 s    about 600 min  the sequencer's launch copy in the harness (column's faults timed out)
 ========= ============= ============== ==================================================================
 
 The same runs took from 276 to 323 minutes of processor time from one CI run to the next (commits
@@ -89,6 +90,16 @@ machine ran slower (the typical checker above), so they took 40 min 43 s to 43 m
 can't be told apart from the machine's drift. No further speed-up that keeps the figures bit for bit was found. What is
 left is the devices' evaluation, which only fewer devices, fewer time points or looser tolerances would
 cut, and each of those changes the circuit or the figures that it is judged on.
+
+The run of dc9ab0c doubled the time. Commit 1066249 put a kit-cell copy of the routed sequencer's clock
+tree and SAE register into the harness, whose register toggles on every clock edge and from which the host
+launches the lines. The checkers took 55 to 61 min, the march 70 min and each mismatch seed about 2 min,
+against 30 to 32 min, 35 min and 42 to 70 s before. A scratch trial of the first 60 ns of the typical
+checker, most of it in power-down with the clock stopped, showed only 125 s against 111 s without the
+copy, so the cost lies in the active phases; where in the solver it goes was not analysed. The column's
+planted footer fault ran past the column bench's 20 min time-out at low priority beside the macro, and
+that run ended SIGNOFF FAIL for the column. The column bench's time-out is now 45 min and the march's and
+checkers' 110 min; no whole run has been timed with them.
 
 Status: not fixed. A run takes about 300 minutes of processor time. The runs above took 39 min 45 s to
 46 min 43 s, over the aim of 30 in every run and over the cap of 40 in all but one, and the landing check

@@ -49,9 +49,9 @@ The copy sits below the flow's own timing of the same path at the Liberty corner
 ``benches/launch.inc`` alone at the Liberty corners' supply and temperature, run once in a scratch folder
 and not kept, gave 0.605 ns at slow (1.08 V, 125 C), 0.384 ns at typical and 0.253 ns at fast for the
 slower of its two edges, where the routed flow gives 0.679, 0.449 and 0.309 ns with its 5 % derate. The
-launch is taken from the kit's transistor cells at the corner, with the host's step
-on top. A guard of 200 ps would also clear the flow's figures, but at ff it let the old model pass
-(11.77 % in a trial on the same deck), so the guard was kept at one step.
+launch is taken from the kit's transistor cells at the corner, with the host's step on top. A guard of
+200 ps would also clear the flow's figures, but at ff it let the old model pass (11.77 % in a trial of
+the model bench at ff, not kept), so the guard was kept at one step.
 
 The sign-off run of commit 1066249 (``make signoff``, extracted column, decoder and footer as schematics;
 model bench at each corner):
@@ -95,6 +95,7 @@ model bench at each corner):
      - 3.674 / 3.696
      - 1.697
 
-The copy's toggling register costs processor time: the first 60 ns of the typical checker took 125 s with
-it and 111 s with the host launching from the clock root instead (scratch folder, both runs at once on
-the loaded machine), so the long runs take about a fifth more time in their transient.
+The copy costs processor time. The first 60 ns of the typical checker took 125 s with it and 111 s with
+the host launching from the clock root instead (scratch folder, both runs at once), but that window is
+mostly power-down with the clock stopped: in the CI run of commit dc9ab0c the long runs took twice as
+long as before (failure note "CI over its time cap").

@@ -150,19 +150,18 @@ The table is `doc/corner_crossings.rst`.
 
 ### Run times
 
-A whole `.ci/run`, alone on the machine in a fresh clone with an empty HOME on 8 cores, took 43 min 40 s
-on commit be689dc, with 321 minutes of processor time, and ended SIGNOFF PASS for the column and for the
-macro. Runs of earlier commits took 39 min 45 s to 46 min 43 s. That is over the aim of 30 minutes and,
-in all but one run, over the cap of 40, and the time stays in `signoff/pending`. The run is bound by
-processor time. Most of it goes to the macro's six checker runs and the march on the extracted column,
-which signoff starts at once and which take 30 to 36 minutes each. The same runs have taken from 276 to
-323 minutes of processor time from one CI run to the next, so expect the wall time to move by a few
-minutes. `make signoff` signs off the column beside the macro at low priority and gives the simulators
-huge pages for their heaps. `.ci/run` prints its own time at the end. The failure note "CI over its time
-cap" gives the time of each run and of each part of a run, and what was done to shorten it. Since commit
-1066249 the harness also simulates the copy of the sequencer's clock tree and register that launches its
-lines, whose toggling register made the first 60 ns of the typical checker take 125 s instead of 111 s in
-a scratch trial (failure note "Model launch at the slow corner's delay"), so the long runs take longer.
+A whole `.ci/run` in a fresh clone with an empty HOME on 8 cores took 84 min 4 s on commit dc9ab0c, with
+about 600 minutes of processor time, twice the earlier runs: since commit 1066249 the harness simulates
+the copy of the sequencer's clock tree and register that launches its lines, and the long runs took twice
+as long (the checkers 55 to 61 min, the march 70 min, a mismatch seed about 2 min). That run ended
+SIGNOFF PASS for the macro but not for the column, whose planted footer fault ran past the column bench's
+time-out of 20 min at low priority beside the macro; the time-out is now 45 min, and the march's and
+checker's 110 min, and no whole run has been timed since. Runs before the copy took 39 min 45 s to
+46 min 43 s (43 min 40 s on commit be689dc). The time is over the aim of 30 minutes and the cap of 40,
+and it stays in `signoff/pending`. `make signoff` signs off the column beside the macro at low priority
+and gives the simulators huge pages for their heaps. `.ci/run` prints its own time at the end. The
+failure note "CI over its time cap" gives the time of each run and of each part of a run, and what was
+done to shorten it.
 
 ## Using the macro
 
