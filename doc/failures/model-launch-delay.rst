@@ -53,49 +53,7 @@ launch is taken from the kit's transistor cells at the corner, with the host's s
 200 ps would also clear the flow's figures, but at ff it let the old model pass (11.77 % in a trial of
 the model bench at ff, not kept), so the guard was kept at one step.
 
-The sign-off run of commit 1066249 (``make signoff``, extracted column, decoder and footer as schematics;
-model bench at each corner):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - launch_ns (ns)
-     - Model access, stored 1 / 0 (ns)
-     - Reference access, stored 1 / 0 (ns)
-     - model_access and model_access_routed (%)
-   * - tt
-     - 0.421
-     - 3.317 / 3.350
-     - 3.411 / 3.451
-     - 2.913
-   * - ss
-     - 0.673
-     - 3.806 / 3.869
-     - 3.883 / 3.936
-     - 2.002
-   * - ss_hot
-     - 0.678
-     - 3.802 / 3.845
-     - 3.889 / 3.940
-     - 2.417
-   * - ff
-     - 0.340
-     - 3.131 / 3.154
-     - 3.201 / 3.222
-     - 2.173
-   * - sf
-     - 0.593
-     - 3.586 / 3.652
-     - 3.649 / 3.731
-     - 2.133
-   * - fs
-     - 0.601
-     - 3.612 / 3.635
-     - 3.674 / 3.696
-     - 1.697
-
-The copy costs processor time. The first 60 ns of the typical checker took 125 s with it and 111 s with
-the host launching from the clock root instead (scratch folder, both runs at once), but that window is
-mostly power-down with the clock stopped: in the CI run of commit dc9ab0c the long runs took twice as
-long as before (failure note "CI over its time cap").
+Rerun: in the sign-off run of commit 1066249 (``make signoff``, extracted column, decoder and footer as
+schematics) the model's error is 1.70 to 2.91 % at the six corners, 2.17 % at ff, with ``launch_ns`` from
+0.340 ns (ff) to 0.678 ns (ss_hot); the model README's results give every corner. The copy doubled the
+long runs' processor time (failure note "CI over its time cap").

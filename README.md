@@ -151,16 +151,11 @@ The table is `doc/corner_crossings.rst`.
 ### Run times
 
 A whole `.ci/run` in a fresh clone with an empty HOME on 8 cores took 84 min 4 s on commit dc9ab0c, with
-about 600 minutes of processor time, twice the earlier runs: since commit 1066249 the harness simulates
-the copy of the sequencer's clock tree and register that launches its lines, and the long runs took twice
-as long (the checkers 55 to 61 min, the march 70 min, a mismatch seed about 2 min). That run ended
-SIGNOFF PASS for the macro but not for the column, whose planted footer fault ran past the column bench's
-time-out of 20 min at low priority beside the macro; the time-out is now 45 min, and the march's and
-checker's 110 min, and no whole run has been timed since. Runs before the copy took 39 min 45 s to
-46 min 43 s (43 min 40 s on commit be689dc). The time is over the aim of 30 minutes and the cap of 40,
-and it stays in `signoff/pending`. `make signoff` signs off the column beside the macro at low priority
-and gives the simulators huge pages for their heaps. `.ci/run` prints its own time at the end. The
-failure note "CI over its time cap" gives the time of each run and of each part of a run, and what was
+about 600 minutes of processor time, twice the runs before commit 1066249 (39 min 45 s to 46 min 43 s),
+because the harness now simulates the sequencer's launch copy. That run ended SIGNOFF PASS for the macro
+and SIGNOFF FAIL for the column, on a time-out since raised; no whole run has been timed since. The time
+is over the aim of 30 minutes and the cap of 40 and stays in `signoff/pending`. `.ci/run` prints its own
+time at the end. The failure note "CI over its time cap" gives each run, the parts of a run, and what was
 done to shorten it.
 
 ## Using the macro
